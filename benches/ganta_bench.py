@@ -1,0 +1,257 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad", "ccr",
+         "sc_res", "comparator", "ganta"]
+COSIM = ROOT / "build/rtl/sar_cal_cosim.vvp"
+
+PERIOD = 100e-9
+RELEASE = 305e-9
+SEG_CODE = 106
+RESET_CODE = 64
+CODE_BITS = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
+OUTPUTS = ["lp", "bp", "hp", "notch"]
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff set, as numbers."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "vddd": float(os.environ["SIGNOFF_VDDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "dir": Path(os.environ["SIGNOFF_DIR"]), "header": Path(os.environ["SIGNOFF_HEADER"])}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def cells():
+    lines = []
+    for name in CELLS:
+        path = ROOT / "cells" / f"{name}.sp"
+        if not path.is_file():
+            raise BenchError(f"cell {name} is missing: {path}")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def harness(vdd, vddd, logic, tone="dc 0 ac 1", phases=0):
+    """The whole circuit with its bench sources and the next stage's loads.
+
+    logic is "cosim" for sar_cal in d_cosim, or (seg, code, half) for a held result.
+    """
+    text = f"""
+* dut first, so that a mismatch sample draws the same devices in every deck
+xdut vin vcm lp bp hp notch iref clk ph_en c6 c5 c4 c3 c2 c1 c0 half seg cmp vdda vddd 0 ganta
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reference current, 10 ua into the pin
+iref 0 iref 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* clock and reset through 50 ohm, 1 ns edges
+vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 {RELEASE * 1e9:.0f}n 0 {RELEASE * 1e9 + 1:.0f}n {vddd})
+rrst rsts rst_n 50
+
+* signal from 500 ohm at vcm
+vin vs vcm {tone}
+rin vs vin 500 noisy=0
+
+* next stage: 1 kohm and 0.5 pf to vdda/2
+vhalf halfref 0 {vdd / 2}
+"""
+    for name in OUTPUTS:
+        text += f"vm{name} {name} {name}l 0\nr{name} {name}l halfref 1k noisy=0\nc{name} {name}l halfref 0.5p\n"
+
+    if logic == "cosim":
+        if not COSIM.is_file():
+            raise BenchError(f"{COSIM} is missing: run make first")
+        text += f"""
+* sar_cal in icarus; its outputs drive through an estimated 1 kohm cell output
+ain [cmp rst_n clk] [cmp_d rst_d clk_d] to_logic
+.model to_logic adc_bridge(in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=0.1n fall_delay=0.1n)
+acore [cmp_d rst_d clk_d] [ph_d done_d half_d seg_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] sar
+.model sar d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=0.3n
+aout [ph_d done_d half_d seg_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [ph_o done half_o seg_o c6_o c5_o c4_o c3_o c2_o c1_o c0_o] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=0.3n t_fall=0.3n)
+cdone done 0 5f
+"""
+        for pin in ["ph", "half", "seg"] + CODE_BITS:
+            node = "ph_en" if pin == "ph" else pin
+            text += f"r{pin}o {pin}_o {node} 1k\n"
+    else:
+        seg, code, half = logic
+        bits = {"seg": seg, "half": half, "ph": phases}
+        bits.update({name: (code >> (6 - k)) & 1 for k, name in enumerate(CODE_BITS)})
+        text += "\n* held calibration result, as sar_cal leaves it after DONE\n"
+        for pin, level in bits.items():
+            node = "ph_en" if pin == "ph" else pin
+            text += f"v{pin}o {pin}_o 0 {level * vddd}\nr{pin}o {pin}_o {node} 1k\n"
+    return text
+
+
+def run(name, body, where=None):
+    """Runs one deck in ngspice and returns its log; any ngspice error is fatal."""
+    env = corner()
+    where = where or env["dir"]
+    deck = where / f"{name}.sp"
+    log = where / f"{name}.log"
+    deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{cells()}\n{body}\n.end\n")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where)
+    text = log.read_text()
+    found = ERROR.findall(text)
+    if done.returncode != 0 or found:
+        raise BenchError(f"ngspice failed in {deck} (exit {done.returncode}); see {log}")
+    return text
+
+
+def values(text):
+    found = {}
+    for name, value in VALUE.findall(text):
+        try:
+            found[name.lower()] = float(value.rstrip(","))
+        except ValueError:
+            continue
+    return found
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the log has no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def calibrate(tstop=6.8e-6, extra_save="", extra_control="", tone="dc 0 ac 1", name="calibrate"):
+    """sar_cal acting on the whole circuit; returns the figures of the calibration transient."""
+    env = corner()
+    vddd = env["vddd"]
+    level = 0.5 * vddd
+    probes = " ".join(f"v({bit})" for bit in CODE_BITS)
+    bias = "@n.xdut.xbq.xcc2.xcore.xpb1.nsg13_hv_pmos[ids]"
+    body = harness(env["vdd"], vddd, "cosim", tone) + f"""
+.options method=gear maxord=2
+.control
+* xspice devices force trtol to 1 unless xtrtol is set; 7, the usual value, runs three times faster
+* and moved the end-of-phase-1 value of S by 0.06 mV in a held-code run
+set xtrtol=7
+save v(done) v(seg) v(half) v(ph_en) {probes} v(vcm) v(xdut.s) v(xdut.vcmd) i(vdda) i(vddd) v(iref) {bias} {extra_save}
+tran 1n {tstop} 0 5n
+meas tran t_done when v(done)={level} rise=1
+let tend = {tstop} - 2n
+meas tran seg_level find v(seg) at=tend
+"""
+    for bit in CODE_BITS:
+        body += f"meas tran {bit}_level find v({bit}) at=tend\n"
+    body += f"""meas tran bias_end find {bias} at=tend
+meas tran bias_done find {bias} at=t_done
+let t_a = t_done + 200n
+let t_b = t_done + 600n
+meas tran idda avg i(vdda) from=t_a to=t_b
+meas tran iddd avg i(vddd) from=t_a to=t_b
+meas tran viref avg v(iref) from=t_a to=t_b
+meas tran vcm_before find v(vcm) at=t_done
+meas tran vcm_after find v(vcm) at=t_b
+wrdata {name}_bias.dat {bias}
+{extra_control}
+.endc
+"""
+    text = run(name, body)
+    found = values(text)
+    if "t_done" not in found:
+        raise BenchError(f"DONE never rose within {tstop * 1e6:.1f} us; see {corner()['dir'] / name}.log")
+    code = sum(int(found[f"{bit}_level"] > level) << (6 - k) for k, bit in enumerate(CODE_BITS))
+    seg = int(found["seg_level"] > level)
+    cycles = int(np.ceil((found["t_done"] - RELEASE) / PERIOD))
+    settle = abs(found["bias_done"] - found["bias_end"]) / abs(found["bias_end"]) * 100
+
+    # the bias must also be within 0.2 % of its final value from then on
+    time, (current,) = measure.read_real(env["dir"] / f"{name}_bias.dat", 1)
+    away = np.abs(current - found["bias_end"]) > 0.002 * abs(found["bias_end"])
+    settled = time[np.nonzero(away)[0][-1] + 1] if away.any() else time[0]
+    cycles = max(cycles, int(np.ceil((settled - RELEASE) / PERIOD)))
+    power = (-found["idda"] * env["vdd"] - found["iddd"] * vddd + 10e-6 * found["viref"]) * 1e3
+    return {"seg": seg, "code": code, "cal_cycles": cycles, "bias_at_done_pct": settle,
+            "power_mw": power, "vcm_step_mv": (found["vcm_after"] - found["vcm_before"]) * 1e3,
+            "t_done": found["t_done"], "log": text}
+
+
+def response(seg, code, half=0, name="response"):
+    """Complex LP, BP, HP and notch transadmittances at a held code, 1 kHz to 30 MHz."""
+    env = corner()
+    body = harness(env["vdd"], env["vddd"], (seg, code, half)) + f"""
+.control
+ac dec 40 1k 30meg
+wrdata {name}.dat i(vmlp) i(vmbp) i(vmhp) i(vmnotch)
+.endc
+"""
+    run(name, body)
+    freq, (lp, bp, hp, notch) = measure.read_complex(env["dir"] / f"{name}.dat", 4)
+    return freq, lp, bp, hp, notch
+
+
+def figures(pairs):
+    for name, value in pairs.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench):
+    try:
+        bench()
+    except (BenchError, ValueError, FileNotFoundError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def held_bias(vdd, vddd, seg, code, half=0):
+    """Supplies, IREF, vref and bias_dac at a held code, for benches of single blocks."""
+    bits = {"seg": seg, "half": half}
+    bits.update({name: (code >> (6 - k)) & 1 for k, name in enumerate(CODE_BITS)})
+    text = f"""
+xref vcm vcmd vdda 0 vref
+xdac iref c6 c5 c4 c3 c2 c1 c0 half seg ib1 ib2 ib3 ibr sega vdda vddd 0 bias_dac
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref 0 iref 10u
+rref iref 0 10meg
+cref iref 0 1p
+vhalf halfref 0 {vdd / 2}
+"""
+    for pin, level in bits.items():
+        text += f"v{pin}o {pin}_o 0 {level * vddd}\nr{pin}o {pin}_o {pin} 1k\n"
+    return text
+
+
+def devices(cell, prefix):
+    """Paths of the MOS devices of a cell and its cc_core, for operating-point probes."""
+    found = []
+    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and words[5].startswith("sg13_hv_"):
+            found.append((f"{prefix}.{words[0]}", words[5]))
+        elif len(words) > 1 and words[0] == "xcore":
+            found += devices("cc_core", f"{prefix}.xcore")
+    return found

@@ -1,0 +1,74 @@
+.subckt comparator inp inn hold strobe out VDDA VDDD VSS
+
+* track and hold
+xhbp hold_b hold VDDA VDDA sg13_hv_pmos w=8u l=0.5u $ turns both dummies on within 0.3 ns
+xhbn hold_b hold VSS VSS sg13_hv_nmos w=4u l=0.5u $ turns both dummies on within 0.3 ns
+xswp held_p hold inp VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ tracking lag under 1 ns into 0.6 pF
+xswn held_n hold inn VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ matches xswp
+xdmp held_p hold_b held_p VDDA sg13_hv_pmos w=16u l=0.5u ng=2 $ half of xswp, takes back its channel charge
+xdmn held_n hold_b held_n VDDA sg13_hv_pmos w=16u l=0.5u ng=2 $ half of xswn
+xfbp held_n VDDA inp VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ always off, copies the leak of xswp onto the other side
+xfbn held_p VDDA inn VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ always off, copies the leak of xswn
+xchp held_p VSS cap_cmim w=12u l=12u $ 0.22 pF beside the preamp gate, kT/C noise under 0.1 mV
+xchn held_n VSS cap_cmim w=12u l=12u $ matches xchp
+* Both switches must see the same source at the hold edge, or their charge splits differently.
+* Node S has Cavg, so VCMD gets a capacitor of the same size here.
+xdcn inn VSS cap_cmim w=54u l=54u $ 4.4 pF, equal to Cavg
+
+* bias
+xbd bias_p bias_p VDDA VDDA sg13_hv_pmos w=4u l=2u $ mirror unit, long for matching
+xbr1 bias_p vcas VSS rppd w=0.5u l=52u b=4 $ 6 uA with xbr2 at 3.3 V
+xbr2 vcas VSS VSS rppd w=0.5u l=49u b=9 $ tap holds vcas about 0.35 V below the inputs
+
+* preamp
+xpt pre_tail bias_p VDDA VDDA sg13_hv_pmos w=24u l=2u ng=6 $ six units, 36 uA
+xpip pre_dp held_p pre_tail pre_tail sg13_hv_pmos w=128u l=1.6u ng=8 $ 205 um2 for 0.44 mV sigma, near weak inversion
+xpin pre_dn held_n pre_tail pre_tail sg13_hv_pmos w=128u l=1.6u ng=8 $ matches xpip
+xpcp pre_p vcas pre_dp pre_tail sg13_hv_pmos w=8u l=0.5u $ cascode hides the input drains from the output
+xpcn pre_n vcas pre_dn pre_tail sg13_hv_pmos w=8u l=0.5u $ matches xpcp
+xplp pre_p VSS VSS rppd w=1u l=28u b=9 $ 75 kohm, gain of 15 at 1.3 V, wide for matching
+xpln pre_n VSS VSS rppd w=1u l=28u b=9 $ matches xplp
+
+* strobe inverters
+xs1p strobe_b strobe VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ light load
+xs1n strobe_b strobe VSS VSS sg13_hv_nmos w=1u l=0.5u $ light load
+xs2p strobe_d strobe_b VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ starts the latch one gate after its input stage
+xs2n strobe_d strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ starts the latch one gate after its input stage
+
+* latch input stage
+xqt int_tail strobe_b VDDA VDDA sg13_hv_pmos w=2u l=2u $ long, limits the integrating current
+xqip int_p pre_p int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ 1.6 mV sigma, divided by the preamp gain
+xqin int_n pre_n int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ matches xqip
+xqrp int_p strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
+xqrn int_n strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
+
+* latch
+xlt latch_tail strobe_d VSS VSS sg13_hv_nmos w=1u l=2u $ weak, so the latch waits for int_p and int_n to part
+xlnp latch_p latch_n latch_tail VSS sg13_hv_nmos w=2u l=2u $ area for matching, weak against the pull-ups
+xlnn latch_n latch_p latch_tail VSS sg13_hv_nmos w=2u l=2u $ matches xlnp
+xlpp latch_p latch_n VDDA VDDA sg13_hv_pmos w=2u l=2u $ area for matching
+xlpn latch_n latch_p VDDA VDDA sg13_hv_pmos w=2u l=2u $ matches xlpp
+xlrp latch_p int_p VDDA VDDA sg13_hv_pmos w=8u l=1u $ holds latch_p high until int_p rises
+xlrn latch_n int_n VDDA VDDA sg13_hv_pmos w=8u l=1u $ matches xlrp
+
+* set-reset latch
+* The buffers keep the set-reset latch off the latch nodes. Loaded directly, the previous
+* decision shifted the next one by about 1 mV.
+xbpp set latch_p VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ minimum, equal load on both latch nodes
+xbpn set latch_p VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xbnp reset latch_n VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ minimum
+xbnn reset latch_n VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xsp1 nor_q_b set VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
+xsp2 q_b q nor_q_b VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
+xsn1 q_b set VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xsn2 q_b q VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xrp1 nor_q reset VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
+xrp2 q q_b nor_q VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
+xrn1 q reset VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xrn2 q q_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+
+* output on VDDD
+xoup out q VDDD VSS sg13_hv_nmos w=2u l=0.5u $ gate at VDDA, so the pull-up reaches VDDD
+xodn out q_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ pulls a 5 fF input down in well under 1 ns
+
+.ends
