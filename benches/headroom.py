@@ -9,6 +9,9 @@ def active(path, seg):
     name = path.split(".")[-1]
     if name in TRIODE:
         return False
+    # cc1 has no ground buffer, so its buffer bias copy is parked on VDDA
+    if ".xcc1." in path and name in ("xpg1", "xpg2"):
+        return False
     # the idle slice is off at seg 0
     return not (seg == 0 and name in ("xm1b", "xm2b", "xm3b", "xm4b"))
 

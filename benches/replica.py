@@ -15,7 +15,7 @@ xgr vcm xr xr gbr vdda 0 gbuf
 vs s vcmd dc 0 ac 1
 .control
 op
-let iout = -i(vs)
+let iout = i(vs)
 let vd = v(vcmd) - v(xr)
 echo "iout = $&iout"
 echo "vd = $&vd"

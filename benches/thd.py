@@ -12,7 +12,7 @@ def thd():
     # the tone starts after the latest DONE that the search allows (58 cycles)
     stop = START + SETTLE + PERIODS / TONE + 50e-9
     cal = bench.calibrate(tstop=stop, tone=f"dc 0 sin(0 {AMPLITUDE} {TONE:g} {START:g})",
-                          extra_control="wrdata thd.dat i(vmlp)", name="thd")
+                          extra_save="i(vmlp)", extra_control="wrdata thd.dat i(vmlp)", name="thd")
     if cal["t_done"] > START:
         raise bench.BenchError(f"DONE at {cal['t_done'] * 1e6:.2f} us, after the tone began")
 

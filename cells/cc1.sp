@@ -3,9 +3,9 @@
 xcore Y X ib seg d2 d4 VDDA vbp vbn VDDA VSS cc_core
 
 * cascoded mirror inputs
-xp2d p2s d2 VDDA VDDA sg13_hv_pmos w=16u l=0.5u ng=4     ; low vsg keeps m2 saturated at ss_hot, 3.0 v
-xp2k d2 vbp p2s VDDA sg13_hv_pmos w=16u l=0.5u ng=4      ; cascode, same vds as every copy
-xn4d n4s d4 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=4        ; 1.5 um fingers, shared by every copy
+xp2d p2s d2 VDDA VDDA sg13_hv_pmos w=16u l=0.5u ng=4 $ low vsg keeps m2 saturated at ss_hot, 3.0 v
+xp2k d2 vbp p2s VDDA sg13_hv_pmos w=16u l=0.5u ng=4 $ cascode, same vds as every copy
+xn4d n4s d4 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=4 $ 1.5 um fingers, shared by every copy
 xn4k d4 vbn n4s VSS sg13_hv_nmos w=6u l=0.5u ng=4
 
 * i2 folded down and i4 folded up for the +ix outputs

@@ -26,7 +26,7 @@ xb3 p2 c VSS VSS sg13_hv_nmos w=1u l=0.5u
 xb4 p2 p1d VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * delay pairs, about 3 ns of gap each side
-xd1p p1x p1 VDDA VDDA sg13_hv_pmos w=1u l=2u            ; long channel sets the gap
+xd1p p1x p1 VDDA VDDA sg13_hv_pmos w=1u l=2u $ long channel sets the gap
 xd1n p1x p1 VSS VSS sg13_hv_nmos w=0.5u l=2u
 xd2p p1d p1x VDDA VDDA sg13_hv_pmos w=1u l=2u
 xd2n p1d p1x VSS VSS sg13_hv_nmos w=0.5u l=2u
@@ -56,10 +56,10 @@ xsw1n S s1 top VSS sg13_hv_nmos w=4u l=0.5u
 xsw1p S s1b top VDDA sg13_hv_pmos w=8u l=0.5u
 xsw2n X t2 top VSS sg13_hv_nmos w=4u l=0.5u
 xsw2p X t2b top VDDA sg13_hv_pmos w=8u l=0.5u
-xswrn S enab X VSS sg13_hv_nmos w=4u l=0.5u             ; S to x while ph_en is low
+xswrn S enab X VSS sg13_hv_nmos w=4u l=0.5u $ S to x while ph_en is low
 xswrp S ena X VDDA sg13_hv_pmos w=8u l=0.5u
 
 * capacitors, cmim against x so substrate noise stays off S
-xcsw top X cap_cmim w=56.5u l=56.5u                      ; 4.80 pf, see the note on charge injection
-xcav S X cap_cmim w=36.5u l=36.5u                        ; 2 pf, ripple below 0.2 v in phase 2
+xcsw top X cap_cmim w=56.5u l=56.5u $ 4.80 pf, see the note on charge injection
+xcav S X cap_cmim w=36.5u l=36.5u $ 2 pf, ripple below 0.2 v in phase 2
 .ends sc_res
