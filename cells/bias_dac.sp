@@ -14,9 +14,9 @@ xlss seg sega segb VDDA VDDD VSS lshift
 * reference, 100 units of 0.1 uA
 xref IREF IREF VSS VSS sg13_hv_nmos w=50u l=16u ng=100   $ 0.5u x 16u fingers, moderate inversion at 0.1 uA
 
-* fixed 85 units, always on the sum
-xu85 t85 IREF VSS VSS sg13_hv_nmos w=42.5u l=16u ng=85   $ unit fingers
-xs85 sum VDDA t85 VSS sg13_hv_nmos w=1u l=0.45u           $ dummy switch, same drop as the steered bits
+* fixed 84 units, always on the sum, for a span of 2.51 with code 0 to 127
+xu84 t84 IREF VSS VSS sg13_hv_nmos w=42u l=16u ng=84     $ unit fingers
+xs84 sum VDDA t84 VSS sg13_hv_nmos w=1u l=0.45u           $ dummy switch, same drop as the steered bits
 
 * binary units, steered to the sum or dumped to VDDA
 xu6 t6 IREF VSS VSS sg13_hv_nmos w=32u l=16u ng=64       $ unit fingers

@@ -35,7 +35,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R5
      - A 3:1 DAC rails at ss_hot, and a truncating search leaves a whole step of error.
      - medium
-     - The DAC gives (85 + code + half/2) units, and seg halves the current that a given gm needs. The half unit is on during the search, so each trial code k is judged at k + 1/2, and sar_cal adds one to the code when its last trial is kept. The result is the nearest code, and the half unit is off after DONE.
+     - The DAC gives (84 + code + half/2) units, and seg halves the current that a given gm needs. The half unit is on during the search, so each trial code k is judged at k + 1/2, and sar_cal adds one to the code when its last trial is kept. The result is the nearest code, and the half unit is off after DONE.
      - bias_dac_sweep bench (rows dac_span, dac_overlap, dac_step, dac_settle); system bench prints seg and code
    * - R6
      - f0 graded at the LP -3 dB corner moves one for one with Q.

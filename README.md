@@ -29,7 +29,7 @@ RESULTS_TABLE
 | ccr | replica of cc2's input, one cascoded quarter output into S |
 | gbuf | ground buffer for X: error amplifier around a class-AB follower, with a sense input |
 | biquad | cc1 to cc3, two gbuf, C1, C2 and the lead resistor in series with C2 |
-| bias_dac | (85 + code + half/2) units of 0.1 uA from IREF, four cascoded copies, level shifters |
+| bias_dac | (84 + code + half/2) units of 0.1 uA from IREF, four cascoded copies, level shifters |
 | lshift | 1.2 V to VDDA level shifter |
 | vref | VCM = VDDA/2 and VCMD = VCM + VDDA/22 from one rppd divider, cap_cmim filtered |
 | sc_res | Csw and Cavg, non-overlapping phases, hold and strobe, S tied to X while ph_en is low |
