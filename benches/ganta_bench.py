@@ -179,7 +179,17 @@ wrdata {name}_bias.dat {bias}
 {extra_control}
 .endc
 """
-    text = run(name, body)
+    try:
+        text = run(name, body)
+    except BenchError:
+        # the isolated wells' diodes can stall gear at a switching edge; trapezoidal integration with a
+        # shorter step gets through, and the run says so
+        if "Timestep too small" not in (env["dir"] / f"{name}.log").read_text():
+            raise
+        print(f"# {name}: gear stalled, run again with trapezoidal integration")
+        body = body.replace(".options method=gear maxord=2", ".options method=trap")
+        body = body.replace(f"tran 1n {tstop} 0 5n", f"tran 1n {tstop} 0 2n")
+        text = run(name, body)
     found = values(text)
     if "t_done" not in found:
         raise BenchError(f"DONE never rose within {tstop * 1e6:.1f} us; see {corner()['dir'] / name}.log")

@@ -15,5 +15,5 @@ xg3 VCM x3 x3 gb3 VDDA VSS gbuf
 xc1 n1 VSS cap_cmim w=51.3u l=51.3u                      $ 3.96 pf
 xr2 n2 n2r VSS rppd w=2u l=5.9u b=0                      $ about 0.8 kohm, the lead that keeps q at 0.707
 xc2a n2r VSS cap_cmim w=51.3u l=51.3u                    $ c2 in two, 7.92 pf, each plate under 5625 um2
-xc2b n2r VSS cap_cmim w=51.3u l=51.3u
+xc2b n2r VSS cap_cmim w=51.3u l=51.3u                    $ second half of c2
 .ends biquad

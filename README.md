@@ -18,7 +18,23 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with every analog block as transistors and sar_cal acting through d_cosim, in one run of `signoff run signoff/ganta.toml` on the tree of commit cca7079. Later commits changed comments, documents and a retry of a stalled transient with trapezoidal integration, and no circuit. The bench and corner of each figure are given. signoff/pending lists every row that is not met, with its reason.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| f0 after calibration (MHz) | 4.85 to 5.15 | 5.023 | 4.927 | 5.129 | 4.687 (missed) | system |
+| Q | 0.636 to 0.778 | 0.711 | 0.711 | 0.679 | 0.769 | system |
+| response error (%) | 15 | 11.5 | 14.6 | 10.8 | 21.1 (missed) | system |
+| calibration (cycles) | 64 | 57 | 58 | 57 | 57 | system |
+| seg, code chosen | | 0, 93 | 1, 76 | 0, 88 | 0, 1 | system |
+| f0 before calibration (MHz), not bound | | 4.59 | 3.46 | 4.77 | 6.33 | system |
+| power (mW) | 6 | 3.56 | | | | system |
+| LP THD, 200 mV at 500 kHz (%) | 1 | 1.26 (missed) | 1.21 (missed) | 2.43 (missed) | 3.84 (missed) | thd |
+| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 177.9 (missed) | | | | noise |
+| least ground-buffer phase margin (deg) | 45 | 51.7 | 61.6 | 53.0 | 55.1 | stability |
+
+The 16-sample mismatch run at tt gave f0 from 4.71 to 5.17 MHz in the 14 samples that finished in that run. Samples 1 and 7 stalled in gear integration. Run again with the trapezoidal retry that the bench now has, they gave 4.869 and 5.022 MHz (same seeds, same tree, run by hand through benches/system.py).
+
 
 ## Blocks
 
