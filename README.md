@@ -32,6 +32,9 @@ Every figure below comes from the schematic, with every analog block as transist
 | LP THD, 200 mV at 500 kHz (%) | 1 | 1.26 (missed) | 1.21 (missed) | 2.43 (missed) | 3.84 (missed) | thd |
 | input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 177.9 (missed) | | | | noise |
 | least ground-buffer phase margin (deg) | 45 | 51.7 | 61.6 | 53.0 | 55.1 | stability |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | -192 (missed) | -320 (missed) | -212 (missed) | -300 (missed) | headroom |
+| replica output resistance (Mohm) | 12 | 7.5 (missed) | | | 5.4 (missed) | replica |
+| DAC span, code 127 over code 0 | 2.5 | 2.505 | 2.502 | | | bias_dac_sweep |
 
 The 16-sample mismatch run at tt gave f0 from 4.71 to 5.17 MHz in the 14 samples that finished in that run. Samples 1 and 7 stalled in gear integration. Run again with the trapezoidal retry that the bench now has, they gave 4.869 and 5.022 MHz (same seeds, same tree, run by hand through benches/system.py).
 
