@@ -152,21 +152,23 @@ def calibrate(tstop=6.8e-6, extra_save="", extra_control="", tone="dc 0 ac 1", n
     level = 0.5 * vddd
     probes = " ".join(f"v({bit})" for bit in CODE_BITS)
     bias = "@n.xdut.xbq.xcc2.xcore.xpb1.nsg13_hv_pmos[ids]"
-    body = harness(env["vdd"], vddd, "cosim", tone) + f"""
-.options method=gear maxord=2
+
+    def deck(method, step):
+        body = harness(env["vdd"], vddd, "cosim", tone) + f"""
+.options {method}
 .control
 * xspice devices force trtol to 1 unless xtrtol is set; 7, the usual value, runs three times faster
 * and moved the end-of-phase-1 value of S by 0.06 mV in a held-code run
 set xtrtol=7
 save v(done) v(seg) v(half) v(ph_en) {probes} v(vcm) v(xdut.s) v(xdut.vcmd) i(vdda) i(vddd) v(iref) {bias} {extra_save}
-tran 1n {tstop} 0 5n
+tran 1n {tstop} 0 {step}
 meas tran t_done when v(done)={level} rise=1
 let tend = {tstop} - 2n
 meas tran seg_level find v(seg) at=tend
 """
-    for bit in CODE_BITS:
-        body += f"meas tran {bit}_level find v({bit}) at=tend\n"
-    body += f"""meas tran bias_end find {bias} at=tend
+        for bit in CODE_BITS:
+            body += f"meas tran {bit}_level find v({bit}) at=tend\n"
+        body += f"""meas tran bias_end find {bias} at=tend
 meas tran bias_done find {bias} at=t_done
 let t_a = t_done + 200n
 let t_b = t_done + 600n
@@ -179,20 +181,20 @@ wrdata {name}_bias.dat {bias}
 {extra_control}
 .endc
 """
+        return body
+
     try:
-        text = run(name, body)
+        text = run(name, deck("method=gear maxord=2", "5n"))
     except BenchError:
         # the isolated wells' diodes can stall gear at a switching edge; trapezoidal integration with a
         # shorter step gets through, and the run says so
         if "Timestep too small" not in (env["dir"] / f"{name}.log").read_text():
             raise
         print(f"# {name}: gear stalled, run again with trapezoidal integration")
-        body = body.replace(".options method=gear maxord=2", ".options method=trap")
-        body = body.replace(f"tran 1n {tstop} 0 5n", f"tran 1n {tstop} 0 2n")
-        text = run(name, body)
+        text = run(name, deck("method=trap", "2n"))
     found = values(text)
     if "t_done" not in found:
-        raise BenchError(f"DONE never rose within {tstop * 1e6:.1f} us; see {corner()['dir'] / name}.log")
+        raise BenchError(f"DONE never rose within {tstop * 1e6:.1f} us; see {env['dir'] / name}.log")
     code = sum(int(found[f"{bit}_level"] > level) << (6 - k) for k, bit in enumerate(CODE_BITS))
     seg = int(found["seg_level"] > level)
     cycles = int(np.ceil((found["t_done"] - RELEASE) / PERIOD))
