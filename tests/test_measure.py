@@ -8,9 +8,9 @@ import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# rc_ladder_ac.dat, rc_ladder_ac_single.dat and divider_tran.dat were written by
-# ngspice 45 from a 1 kOhm, 1 nF two-section RC ladder and a 2 kOhm, 2 kOhm divider
-# driven by pwl(0 0 1u 1 2u -0.5 3u 0.25)
+# the files in cases/ are written by cases/make_cases.py: rc_ladder_ac.dat, rc_ladder_ac_single.dat and
+# divider_tran.dat by ngspice 45 from cases/cases.sp, a 1 kOhm, 1 nF two-section RC ladder and a
+# 2 kOhm, 2 kOhm divider driven by pwl(0 0 1u 1 2u -0.5 3u 0.25)
 R = 1e3
 C = 1e-9
 
