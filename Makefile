@@ -16,7 +16,9 @@ test:
 check: rtl test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || exit 1; \
+		echo "signoff run $$config took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	done
 
 clean:

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,10 +17,13 @@ COSIM = ROOT / "build/rtl/sar_cal_cosim.vvp"
 
 PERIOD = 100e-9
 RELEASE = 305e-9
-SEG_CODE = 106
 RESET_CODE = 64
 CODE_BITS = ["c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 OUTPUTS = ["lp", "bp", "hp", "notch"]
+
+# latest DONE that the rows allow, and the run after it for power and settling
+LAST_DONE = RELEASE + 64 * PERIOD
+TAIL = 400e-9
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
@@ -145,70 +149,88 @@ def need(found, *names):
     return [found[name] for name in names]
 
 
-def calibrate(tstop=6.8e-6, extra_save="", extra_control="", tone="dc 0 ac 1", name="calibrate"):
-    """sar_cal acting on the whole circuit; returns the figures of the calibration transient."""
+def calibrate(tone="dc 0 ac 1", tstop=None, extra_save="", extra_control="", name="calibrate"):
+    """sar_cal acting on the whole circuit; returns the figures of the calibration transient.
+
+    With no tstop the transient halts at DONE and runs TAIL further.
+    """
     env = corner()
     vddd = env["vddd"]
     level = 0.5 * vddd
     probes = " ".join(f"v({bit})" for bit in CODE_BITS)
     bias = "@n.xdut.xbq.xcc2.xcore.xpb1.nsg13_hv_pmos[ids]"
 
-    def deck(method, step):
-        body = harness(env["vdd"], vddd, "cosim", tone) + f"""
-.options {method}
+    if tstop is None:
+        run_control = f"""stop when v(done) > {level}
+tran 1n {LAST_DONE + TAIL} 0 5n
+let t_halt = time[length(time) - 1]
+if t_halt < {LAST_DONE}
+  delete all
+  let t_stop = t_halt + {TAIL}
+  stop when time > $&t_stop
+  resume
+end
+"""
+    else:
+        run_control = f"tran 1n {tstop} 0 5n\n"
+
+    body = harness(env["vdd"], vddd, "cosim", tone) + f"""
+* with sparse 1.3 the calibration stalled at comparator decisions in some corners and samples; klu did not
+.options method=trap klu
 .control
 * xspice devices force trtol to 1 unless xtrtol is set; 7, the usual value, runs three times faster
 * and moved the end-of-phase-1 value of S by 0.06 mV in a held-code run
 set xtrtol=7
-save v(done) v(seg) v(half) v(ph_en) {probes} v(vcm) v(xdut.s) v(xdut.vcmd) i(vdda) i(vddd) v(iref) {bias} {extra_save}
-tran 1n {tstop} 0 {step}
+save v(done) v(seg) v(half) v(ph_en) {probes} v(vcm) v(xdut.s) v(xdut.vcmd) v(xdut.xr) v(xdut.hold) i(vdda) i(vddd) v(iref) {bias} {extra_save}
+{run_control}let t_last = time[length(time) - 1]
+echo "t_last = $&t_last"
 meas tran t_done when v(done)={level} rise=1
-let tend = {tstop} - 2n
+let tend = t_last - 2n
 meas tran seg_level find v(seg) at=tend
 """
-        for bit in CODE_BITS:
-            body += f"meas tran {bit}_level find v({bit}) at=tend\n"
-        body += f"""meas tran bias_end find {bias} at=tend
+    for bit in CODE_BITS:
+        body += f"meas tran {bit}_level find v({bit}) at=tend\n"
+    body += f"""meas tran bias_end find {bias} at=tend
 meas tran bias_done find {bias} at=t_done
-let t_a = t_done + 200n
-let t_b = t_done + 600n
+let t_a = t_done + 150n
+let t_b = t_done + 350n
 meas tran idda avg i(vdda) from=t_a to=t_b
 meas tran iddd avg i(vddd) from=t_a to=t_b
 meas tran viref avg v(iref) from=t_a to=t_b
 meas tran vcm_before find v(vcm) at=t_done
 meas tran vcm_after find v(vcm) at=t_b
+let vd = v(xdut.vcmd) - v(xdut.xr)
 wrdata {name}_bias.dat {bias}
+wrdata {name}_replica.dat vd v(xdut.hold)
 {extra_control}
 .endc
 """
-        return body
-
-    try:
-        text = run(name, deck("method=gear maxord=2", "5n"))
-    except BenchError:
-        # the isolated wells' diodes can stall gear at a switching edge; trapezoidal integration with a
-        # shorter step gets through, and the run says so
-        if "Timestep too small" not in (env["dir"] / f"{name}.log").read_text():
-            raise
-        print(f"# {name}: gear stalled, run again with trapezoidal integration")
-        text = run(name, deck("method=trap", "2n"))
+    text = run(name, body)
     found = values(text)
     if "t_done" not in found:
-        raise BenchError(f"DONE never rose within {tstop * 1e6:.1f} us; see {env['dir'] / name}.log")
+        raise BenchError(f"DONE never rose within {LAST_DONE * 1e6:.2f} us; see {env['dir'] / name}.log")
+    need(found, "t_last", "seg_level", "bias_end", "bias_done", "idda", "iddd", "viref", "vcm_before",
+         "vcm_after", *[f"{bit}_level" for bit in CODE_BITS])
     code = sum(int(found[f"{bit}_level"] > level) << (6 - k) for k, bit in enumerate(CODE_BITS))
     seg = int(found["seg_level"] > level)
     cycles = int(np.ceil((found["t_done"] - RELEASE) / PERIOD))
-    settle = abs(found["bias_done"] - found["bias_end"]) / abs(found["bias_end"]) * 100
 
     # the bias must also be within 0.2 % of its final value from then on
     time, (current,) = measure.read_real(env["dir"] / f"{name}_bias.dat", 1)
     away = np.abs(current - found["bias_end"]) > 0.002 * abs(found["bias_end"])
     settled = time[np.nonzero(away)[0][-1] + 1] if away.any() else time[0]
     cycles = max(cycles, int(np.ceil((settled - RELEASE) / PERIOD)))
+    settle = abs(found["bias_done"] - found["bias_end"]) / abs(found["bias_end"]) * 100
+
+    # replica's vd over the cycle of the last decision
+    time, (vd, hold) = measure.read_real(env["dir"] / f"{name}_replica.dat", 2)
+    cycle = measure.cycle_residual(time, vd, hold, 0.5 * env["vdd"], found["t_done"], PERIOD)
+
     power = (-found["idda"] * env["vdd"] - found["iddd"] * vddd + 10e-6 * found["viref"]) * 1e3
     return {"seg": seg, "code": code, "cal_cycles": cycles, "bias_at_done_pct": settle,
             "power_mw": power, "vcm_step_mv": (found["vcm_after"] - found["vcm_before"]) * 1e3,
-            "t_done": found["t_done"], "log": text}
+            "vd_hold_mv": cycle.at_edge * 1e3, "vd_residual_mv": cycle.residual * 1e3,
+            "vd_excursion_mv": cycle.excursion * 1e3, "t_done": found["t_done"], "log": text}
 
 
 def response(seg, code, half=0, name="response"):
@@ -237,6 +259,10 @@ def main(bench):
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 
+    # cpu time of this run and its ngspice runs, which the ci log sums by bench
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
 
 def held_bias(vdd, vddd, seg, code, half=0):
     """Supplies, IREF, vref and bias_dac at a held code, for benches of single blocks."""
@@ -257,13 +283,28 @@ vhalf halfref 0 {vdd / 2}
     return text
 
 
-def devices(cell, prefix):
-    """Paths of the MOS devices of a cell and its cc_core, for operating-point probes."""
+def instances(cell):
+    """(instance, subcircuit) pairs of a cell file, in order."""
+    path = ROOT / "cells" / f"{cell}.sp"
+    if not path.is_file():
+        raise BenchError(f"cell {cell} is missing: {path}")
     found = []
-    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0].startswith("x") and words[5].startswith("sg13_hv_"):
-            found.append((f"{prefix}.{words[0]}", words[5]))
-        elif len(words) > 1 and words[0] == "xcore":
-            found += devices("cc_core", f"{prefix}.xcore")
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes:
+            found.append((words[0].lower(), nodes[-1]))
+    return found
+
+
+def devices(cell, prefix):
+    """Paths and models of every MOS device under a cell, for operating-point probes."""
+    found = []
+    for name, subcircuit in instances(cell):
+        if subcircuit.startswith("sg13_hv_"):
+            found.append((f"{prefix}.{name}", subcircuit))
+        elif (ROOT / "cells" / f"{subcircuit}.sp").is_file():
+            found += devices(subcircuit, f"{prefix}.{name}")
     return found

@@ -24,6 +24,14 @@ class Crossing(NamedTuple):
     margin: float
 
 
+class CycleResidual(NamedTuple):
+    edge: float
+    at_edge: float
+    mean: float
+    residual: float
+    excursion: float
+
+
 # wrdata files
 
 def read_columns(path, ncols):
@@ -254,6 +262,56 @@ def thd(time, signal, f_tone, t_start, periods, harmonics=9, points_per_period=2
     if tones[0] == 0:
         raise ValueError(f"no tone at {f_tone:g} Hz")
     return float(100 * np.sqrt(np.sum(tones[1:] ** 2)) / tones[0])
+
+
+# a signal over one clock cycle
+
+def _record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    out = [time]
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if time.ndim != 1 or signal.shape != time.shape or time.size < 4:
+            raise ValueError("time and signals must be vectors of equal length, at least 4 points")
+        out.append(signal)
+    if not all(np.all(np.isfinite(vector)) for vector in out):
+        raise ValueError("time or signal contains values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not fall")
+    keep = np.append(np.diff(time) > 0, True)
+    return [vector[keep] for vector in out]
+
+
+def last_rise(time, clock, level, before):
+    """Time of the last rise of clock through level before a given time, interpolated."""
+    time, clock = _record(time, clock)
+    above = clock >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    rises = rises[time[rises + 1] <= before]
+    if rises.size == 0:
+        raise ValueError(f"no rise through {level:g} before {before:g} s")
+    k = rises[-1]
+    return float(time[k] + (level - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k]))
+
+
+def cycle_residual(time, signal, clock, level, before, period):
+    """A signal's mean over the cycle that ends at the last rise of clock before a given time,
+    against its value at that rise, and its largest excursion from that mean."""
+    time, signal, clock = _record(time, signal, clock)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+    edge = last_rise(time, clock, level, before)
+    start = edge - period
+    if start < time[0]:
+        raise ValueError(f"the cycle from {start:g} s starts before the record at {time[0]:g} s")
+
+    inside = (time > start) & (time < edge)
+    points = np.concatenate([[start], time[inside], [edge]])
+    values = np.interp(points, time, signal)
+    mean = float(np.trapezoid(values, points) / period)
+    at_edge = float(values[-1])
+    excursion = float(np.max(np.abs(values - mean)))
+    return CycleResidual(edge, at_edge, mean, mean - at_edge, excursion)
 
 
 # noise

@@ -3,35 +3,123 @@ import numpy as np
 import ganta_bench as bench
 import measure
 
+SWING = 0.2
+
+# switches, clamps and the seg inverter of cc_core work in triode by design
+TRIODE = ("xsegi", "xsegn", "xsw1", "xst1", "xst2", "xsn1", "xsn2", "xsn3", "xcl1", "xcl3")
+IDLE = ("xm1b", "xm2b", "xm3b", "xm4b")
+CONVEYORS = {"cc1": "xdut.xbq.xcc1", "cc2": "xdut.xbq.xcc2", "ccr": "xdut.xccr"}
+
+
+def active(path, seg):
+    name = path.split(".")[-1]
+    if name in TRIODE:
+        return False
+    # cc1 has no ground buffer, so its buffer bias copy is parked on VDDA
+    if ".xcc1." in path and name in ("xpg1", "xpg2"):
+        return False
+    return not (seg == 0 and name in IDLE)
+
+
+def headroom(seg, code):
+    """Least saturation margin of cc1, cc2 and ccr at VIN = VCM +- SWING, and the overdrive of
+    cc1's input devices, from operating points of the schematic."""
+    env = bench.corner()
+    probes = [(path, model) for cell, prefix in CONVEYORS.items()
+              for path, model in bench.devices(cell, prefix) if active(path, seg)]
+    inputs = [(path, model) for path, model in probes
+              if path.startswith(CONVEYORS["cc1"]) and path.split(".")[-1] in ("xm2a", "xm4a")]
+    if len(inputs) != 2:
+        raise bench.BenchError("cc1's input devices xm2a and xm4a were not found")
+
+    margins, overdrive = {}, {}
+    for label, vin in (("mid", 0.0), ("high", SWING), ("low", -SWING)):
+        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone=f"dc {vin}")
+        body += ".control\nop\n"
+        for k, (path, model) in enumerate(probes):
+            body += f"let m{k} = @n.{path}.n{model}[vsat]\necho \"margin{k} = $&m{k}\"\n"
+        for k, (path, model) in enumerate(inputs):
+            body += f"let o{k} = @n.{path}.n{model}[vgt]\necho \"overdrive{k} = $&o{k}\"\n"
+        body += ".endc\n"
+        found = bench.values(bench.run(f"headroom_{label}", body))
+        values = bench.need(found, *[f"margin{k}" for k in range(len(probes))])
+        worst, margin = measure.worst(values, higher_is_worse=False)
+        margins[label] = (margin, probes[worst][0])
+        overdrive[label] = bench.need(found, "overdrive0", "overdrive1")
+
+    label = min(margins, key=lambda key: margins[key][0])
+    print(f"# least saturation margin, vin {label}: {margins[label][1]} (schematic core)")
+    return {
+        "margin_mv": margins[label][0] * 1e3,
+        "m2_vov_mv": overdrive["mid"][0] * 1e3,
+        "m4_vov_mv": overdrive["mid"][1] * 1e3,
+        "input_vov_min_mv": min(min(overdrive["high"]), min(overdrive["low"])) * 1e3,
+    }
+
+
+def replica_rout(seg, code):
+    """The replica's quarter output at VCMD: its resistance and its current against its Rx."""
+    env = bench.corner()
+    body = bench.held_bias(env["vdd"], env["vddd"], seg, code) + """
+xccr vcmd xr ibr sega gbr s vdda 0 ccr
+xgr vcm xr xr gbr vdda 0 gbuf
+vs s vcmd dc 0 ac 1
+.control
+op
+let iout = i(vs)
+let vd = v(vcmd) - v(xr)
+echo "iout = $&iout"
+echo "vd = $&vd"
+ac dec 10 1k 1meg
+wrdata rout.dat i(vs)
+.endc
+"""
+    found = bench.values(bench.run("replica", body))
+    iout, vd = bench.need(found, "iout", "vd")
+    freq, (current,) = measure.read_complex(env["dir"] / "rout.dat", 1)
+    return {"rout_mohm": 1 / abs(current[0]) / 1e6, "replica_rx_ohm": vd / (4 * iout)}
+
 
 def system():
     cal = bench.calibrate()
+    seg, code = cal["seg"], cal["code"]
 
-    freq, lp, bp, hp, notch = bench.response(cal["seg"], cal["code"])
+    freq, lp, bp, hp, notch = bench.response(seg, code)
     fit = measure.fit_biquad(freq, lp, bp)
     gain = np.interp(1e4, freq, lp.real) + 1j * np.interp(1e4, freq, lp.imag)
     error = measure.response_error(freq, lp, bp, hp, notch, gain)
     corner = np.abs(lp) < abs(gain) / np.sqrt(2)
     f3db = freq[np.argmax(corner)] if corner.any() else float("nan")
+    ideal = measure.ideal_responses(freq[-1:], abs(gain), 5e6, 0.7071)["lp"][0]
 
     # untrimmed point, as reset leaves the bias
     freq0, lp0, bp0, _, _ = bench.response(0, bench.RESET_CODE, half=1, name="untrimmed")
     untrimmed = measure.fit_biquad(freq0, lp0, bp0)
 
-    bench.figures({
+    figures = {
         "f0_mhz": fit.f0 / 1e6,
         "q": fit.q,
         "resp_err_pct": error.percent,
         "f3db_mhz": f3db / 1e6,
         "f0_untrimmed_mhz": untrimmed.f0 / 1e6,
-        "seg": cal["seg"],
-        "code": cal["code"],
+        "lp_30mhz_db": 20 * np.log10(abs(lp[-1]) / abs(gain)),
+        "lp_30mhz_ideal_db": 20 * np.log10(abs(ideal) / abs(gain)),
+        "seg": seg,
+        "code": code,
+        "code_margin": min(code, 127 - code),
         "cal_cycles": max(cal["cal_cycles"], 0),
         "bias_at_done_pct": cal["bias_at_done_pct"],
         "power_mw": cal["power_mw"],
         "vcm_step_mv": cal["vcm_step_mv"],
+        "vd_hold_mv": cal["vd_hold_mv"],
+        "vd_residual_mv": abs(cal["vd_residual_mv"]),
+        "vd_residual_signed_mv": cal["vd_residual_mv"],
+        "vd_excursion_mv": cal["vd_excursion_mv"],
         "passband_us": abs(gain) * 1e6,
-    })
+    }
+    figures.update(replica_rout(seg, code))
+    figures.update(headroom(seg, code))
+    bench.figures(figures)
 
 
 if __name__ == "__main__":

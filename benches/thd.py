@@ -3,14 +3,14 @@ import measure
 
 TONE = 500e3
 AMPLITUDE = 0.2
-START = 6.4e-6
-SETTLE = 2e-6
-PERIODS = 2
+START = bench.LAST_DONE + 50e-9
+SETTLE = 1e-6
+PERIODS = 1
 
 
 def thd():
-    # the tone starts after the latest DONE that the search allows (58 cycles)
-    stop = START + SETTLE + PERIODS / TONE + 50e-9
+    # the tone starts after the latest DONE that the cal_cycles row allows
+    stop = START + SETTLE + PERIODS / TONE + 20e-9
     cal = bench.calibrate(tstop=stop, tone=f"dc 0 sin(0 {AMPLITUDE} {TONE:g} {START:g})",
                           extra_save="i(vmlp)", extra_control="wrdata thd.dat i(vmlp)", name="thd")
     if cal["t_done"] > START:

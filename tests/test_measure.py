@@ -383,3 +383,80 @@ def test_no_crossing(gain):
     loop = gain / (1 + s / 10e3)
     with pytest.raises(ValueError, match="never falls through 1"):
         measure.phase_margin(LOOP_FREQ, loop)
+
+
+# a signal over one clock cycle
+
+def clocked(cycles=6, period=100e-9, points=400, growth=0.0):
+    """A 3.3 V clock that rises at 50 ns in each period, and 0.15 + a cos(phase from the rise),
+    with a = 10 mV growing by growth a period."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = (time - 50e-9) / period
+    # 1 ns edges centred on the rise and on the fall
+    within = np.mod(phase + 0.005, 1)
+    clock = 3.3 * np.clip(np.minimum(within / 0.01, (0.51 - within) / 0.01), 0, 1)
+    amplitude = 0.01 * (1 + growth * phase)
+    return time, 0.15 + amplitude * np.cos(2 * np.pi * phase), clock
+
+
+def test_cycle_residual_known():
+    time, signal, clock = clocked()
+    cycle = measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 100e-9)
+    assert cycle.edge == pytest.approx(450e-9, abs=0.3e-9)
+    assert cycle.at_edge == pytest.approx(0.16, abs=1e-5)
+    assert cycle.mean == pytest.approx(0.15, abs=1e-5)
+    assert cycle.residual == pytest.approx(-0.01, abs=2e-5)
+    assert cycle.excursion == pytest.approx(0.01, abs=2e-5)
+
+
+def test_cycle_residual_rising_edge_only():
+    # the clock falls 50 ns after each rise, where the cosine is at its low
+    time, signal, clock = clocked()
+    cycle = measure.cycle_residual(time, signal, clock, 1.65, 430e-9, 100e-9)
+    assert cycle.edge == pytest.approx(350e-9, abs=0.3e-9)
+    assert cycle.residual < 0
+
+
+def test_cycle_residual_takes_last_cycle():
+    time, signal, clock = clocked(growth=1.0)
+    early = measure.cycle_residual(time, signal, clock, 1.65, 260e-9, 100e-9)
+    late = measure.cycle_residual(time, signal, clock, 1.65, 560e-9, 100e-9)
+    assert early.residual == pytest.approx(-0.03, rel=0.01)
+    assert late.residual == pytest.approx(-0.06, rel=0.01)
+
+
+def test_cycle_residual_period():
+    # a sine from the rise: zero mean over the whole cycle, -2/pi of its amplitude over the last half
+    time, _, clock = clocked()
+    signal = 0.15 + 0.01 * np.sin(2 * np.pi * (time - 50e-9) / 100e-9)
+    whole = measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 100e-9)
+    half = measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 50e-9)
+    assert whole.mean == pytest.approx(0.15, abs=1e-5)
+    assert whole.residual == pytest.approx(0.0, abs=2e-5)
+    assert half.mean == pytest.approx(0.15 - 0.02 / np.pi, abs=1e-5)
+
+
+def test_cycle_residual_no_edge():
+    time, signal, clock = clocked()
+    with pytest.raises(ValueError, match="no rise"):
+        measure.cycle_residual(time, signal, clock, 1.65, 40e-9, 100e-9)
+
+
+def test_cycle_residual_cycle_before_record():
+    time, signal, clock = clocked()
+    with pytest.raises(ValueError, match="starts before the record"):
+        measure.cycle_residual(time, signal, clock, 1.65, 60e-9, 100e-9)
+
+
+def test_cycle_residual_not_finite():
+    time, signal, clock = clocked()
+    signal[10] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 100e-9)
+
+
+def test_cycle_residual_time_falls():
+    time, signal, clock = clocked()
+    time[20] = time[18]
+    with pytest.raises(ValueError, match="must not fall"):
+        measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 100e-9)
