@@ -128,7 +128,17 @@ let ph_cc2_n1 = 180/pi*cph(-{$acp}.i(vmn1)/{$acp}.i(vx2))
 let ph_cc2_lp = 180/pi*cph(-{$acp}.i(vmlp)/{$acp}.i(vx2))
 let ph_cc2_hp = 180/pi*cph({$acp}.i(vmh2)/{$acp}.i(vx2))
 let ph_cc2_x = 180/pi*cph({$acp}.i(vx2)/{$acp}.v(y2))
+let gain_cc2_n1 = mag({$acp}.i(vmn1)/{$acp}.i(vx2))
+let gain_cc2_lp = mag({$acp}.i(vmlp)/{$acp}.i(vx2))
+let gain_cc2_hp = mag({$acp}.i(vmh2)/{$acp}.i(vx2))
+let rx_cc2_5meg = mag({$acp}.v(y2)/{$acp}.i(vx2))
+ac lin 1 10k 10k
+set acp = $curplot
+setplot $store
+let gain_cc2_n1_lf = mag({$acp}.i(vmn1)/{$acp}.i(vx2))
+let rx_cc2_lf = mag({$acp}.v(y2)/{$acp}.i(vx2))
 alter vs2 ac = 0
+print gain_cc2_n1 gain_cc2_lp gain_cc2_hp gain_cc2_n1_lf rx_cc2_5meg rx_cc2_lf
 print ph_cc1_notch ph_cc1_hp ph_cc2_n1 ph_cc2_lp ph_cc2_hp ph_cc2_x
 
 * saturation margin (vds - vdsat) of every active device at vin = vcm -+ 0.2 v
