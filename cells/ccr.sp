@@ -9,8 +9,32 @@ xn4d n4s d4 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=4 $ 1.5 um fingers, shared by ev
 xn4k d4 vbn n4s VSS sg13_hv_nmos w=6u l=0.5u ng=4        $ cascode of the diode
 
 * quarter output, one finger of each mirror device
+* Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at p2s,
+* no at n4s). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
+* the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
+* at a vds of only 0.11 V.
 xop po d2 VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1        $ one finger of xp2d, a quarter
-xopk S vbp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1 $ cascode, output resistance above 12 mohm at VCMD
+xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
 xon no d4 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1        $ one finger of xn4d, a quarter
-xonk S vbn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1        $ cascode, one finger
+xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
+
+* amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
+* copy runs in triode and 1 mV of vds error is 1 % of its current
+xat at vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ tail, copy of the vbn diode
+xap1 ap po at VSS sg13_hv_nmos w=8u l=2u ng=2            $ diode side, large area for offset
+xap2 ay p2s at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
+xal1 ap ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
+xal2 ay ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
+xag gp ay VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1          $ gain stage, twice xal1 for no systematic offset
+xal3 gp vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1          $ load of the gain stage, copy of the vbn diode
+xcp gp ay cap_cmim w=10u l=10u                           $ 0.15 pf miller capacitor of the regulation loop
+
+* amplifier of the nmos cascode, pmos pair, inputs near VSS
+* xn4d runs saturated, so no needs no vds copy under its loads; the pair's offset moves its current little
+xbt bt vbp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1         $ tail, copy of the vbp diode
+xbn1 bn n4s bt VDDA sg13_hv_pmos w=8u l=2u ng=2          $ diode side, large area for offset
+xbn2 gn no bt VDDA sg13_hv_pmos w=8u l=2u ng=2           $ output side, matches xbn1
+xbl1 bn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ mirror load, long for gain
+xbl2 gn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ matches xbl1
+xcn gn VSS cap_cmim w=10u l=10u                          $ 0.15 pf dominant pole of the regulation loop
 .ends ccr

@@ -1,24 +1,22 @@
 .subckt comparator inp inn hold strobe out VDDA VDDD VSS
 
-* track and hold
-xhbp hold_b hold VDDA VDDA sg13_hv_pmos w=8u l=0.5u $ turns both dummies on within 0.3 ns
-xhbn hold_b hold VSS VSS sg13_hv_nmos w=4u l=0.5u $ turns both dummies on within 0.3 ns
-xswp held_p hold inp VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ tracking lag under 1 ns into 0.6 pF
-xswn held_n hold inn VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ matches xswp
-xdmp held_p hold_b held_p VDDA sg13_hv_pmos w=16u l=0.5u ng=2 $ half of xswp, takes back its channel charge
-xdmn held_n hold_b held_n VDDA sg13_hv_pmos w=16u l=0.5u ng=2 $ half of xswn
-xfbp held_n VDDA inp VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ always off, copies the leak of xswp onto the other side
-xfbn held_p VDDA inn VDDA sg13_hv_pmos w=32u l=0.5u ng=4 $ always off, copies the leak of xswn
-xchp held_p VSS cap_cmim w=12u l=12u $ 0.22 pF beside the preamp gate, kT/C noise under 0.1 mV
-xchn held_n VSS cap_cmim w=12u l=12u $ matches xchp
-* Both switches must see the same source at the hold edge, or their charge splits differently.
-* Node S has Cavg, so VCMD gets a capacitor of the same size here.
-xdcn inn VSS cap_cmim w=54u l=54u $ 4.4 pF, equal to Cavg
+* track and hold; both inputs have the same source impedance and nearly the same voltage, so their
+* charge at the hold edge matches. Dummy switches were left out: turning on and off out of step with
+* the switch, they pumped charge from the held node into top and ref every cycle.
+xhbp hold_b hold VDDA VDDA sg13_hv_pmos w=2u l=0.5u      $ nmos gates of the switches
+xhbn hold_b hold VSS VSS sg13_hv_nmos w=1u l=0.5u        $ nmos gates of the switches
+xswpn held_p hold_b inp VSS sg13_hv_nmos w=3u l=0.45u    $ settles the held node within the 3 ns window
+xswpp held_p hold inp VDDA sg13_hv_pmos w=3u l=0.45u     $ equal to the nmos
+xswnn held_n hold_b inn VSS sg13_hv_nmos w=3u l=0.45u    $ matches xswpn
+xswnp held_n hold inn VDDA sg13_hv_pmos w=3u l=0.45u     $ matches xswpp
+xchp held_p VSS cap_cmim w=12u l=12u                     $ 0.22 pF beside the preamp gate, kT/C noise under 0.1 mV
+xchn held_n VSS cap_cmim w=12u l=12u                     $ matches xchp
 
 * bias
 xbd bias_p bias_p VDDA VDDA sg13_hv_pmos w=4u l=2u $ mirror unit, long for matching
 xbr1 bias_p vcas VSS rppd w=0.5u l=52u b=4 $ 6 uA with xbr2 at 3.3 V
 xbr2 vcas VSS VSS rppd w=0.5u l=49u b=9 $ tap holds vcas about 0.35 V below the inputs
+xcvc vcas VSS cap_cmim w=18u l=18u $ 0.5 pF holds the cascode gates still while the latch fires
 
 * preamp
 xpt pre_tail bias_p VDDA VDDA sg13_hv_pmos w=24u l=2u ng=6 $ six units, 36 uA
@@ -36,7 +34,9 @@ xs2p strobe_d strobe_b VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ starts the latch one
 xs2n strobe_d strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ starts the latch one gate after its input stage
 
 * latch input stage
-xqt int_tail strobe_b VDDA VDDA sg13_hv_pmos w=2u l=2u $ long, limits the integrating current
+* The input stage conducts all the time and only its reset switches follow the strobe. A tail switched
+* with the strobe stepped int_tail by 1.2 V, which kicked the held nodes by up to 30 mV through the preamp.
+xqt int_tail VSS VDDA VDDA sg13_hv_pmos w=2u l=2u $ long, limits the integrating current
 xqip int_p pre_p int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ 1.6 mV sigma, divided by the preamp gain
 xqin int_n pre_n int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ matches xqip
 xqrp int_p strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
