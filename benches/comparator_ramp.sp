@@ -37,9 +37,10 @@ rsc s_src inp 22.5k
 cavg inp 0 4.4p
 binject 0 inp i = v(ripple) + v(slope)
 
-* VCMD from the divider tap
+* VCMD from the divider tap and its filter
 vinn inn_src 0 {vcmd}
-rinn inn_src inn 20k
+rinn inn_src inn 28k
+cinn inn 0 22p
 
 xdut inp inn hold strobe out VDDA VDDD 0 comparator
 * estimated input of a 1.2 V standard cell

@@ -11,8 +11,8 @@ xls0 code0 on0 off0 VDDA VDDD VSS lshift
 xlsh half onh offh VDDA VDDD VSS lshift
 xlss seg sega segb VDDA VDDD VSS lshift
 
-* reference, 100 units of 0.1 uA
-xref IREF IREF VSS VSS sg13_hv_nmos w=50u l=16u ng=100   $ 0.5u x 16u fingers, moderate inversion at 0.1 uA
+* reference, 130 units of 77 nA
+xref IREF IREF VSS VSS sg13_hv_nmos w=65u l=16u ng=130   $ 0.5u x 16u fingers; 130 puts ff_cold and ss_hot both well inside the code range
 
 * fixed 84 units, always on the sum, for a span of 2.51 with code 0 to 127
 xu84 t84 IREF VSS VSS sg13_hv_nmos w=42u l=16u ng=84     $ unit fingers
@@ -66,5 +66,10 @@ xo3 c3 nin VSS VSS sg13_hv_nmos w=4u l=8u ng=1            $ same as xnd
 xoc3 ib3 vc c3 VSS sg13_hv_nmos w=16u l=1u ng=4           $ same as xnc
 xo4 c4 nin VSS VSS sg13_hv_nmos w=4u l=8u ng=1            $ same as xnd
 xoc4 ibr vc c4 VSS sg13_hv_nmos w=16u l=1u ng=4           $ same as xnc
+* estimated wire loads
+cw1 sum VSS 10f
+cw2 nin VSS 5f
+cw3 vc VSS 5f
+cw4 nb VSS 2f
 
 .ends bias_dac

@@ -37,4 +37,19 @@ xbn2 gn no bt VDDA sg13_hv_pmos w=8u l=2u ng=2           $ output side, matches 
 xbl1 bn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ mirror load, long for gain
 xbl2 gn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ matches xbl1
 xcn gn VSS cap_cmim w=10u l=10u                          $ 0.15 pf dominant pole of the regulation loop
+
+* estimated wire loads
+cw1 d2 VSS 3f
+cw2 d4 VSS 3f
+cw3 p2s VSS 2f
+cw4 n4s VSS 2f
+cw5 po VSS 2f
+cw6 no VSS 2f
+cw7 gp VSS 2f
+cw8 gn VSS 2f
+cw9 ap VSS 1f
+cw10 ay VSS 1f
+cw11 at VSS 1f
+cw12 bt VSS 1f
+cw13 bn VSS 1f
 .ends ccr

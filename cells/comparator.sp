@@ -1,11 +1,12 @@
 .subckt comparator inp inn hold strobe out VDDA VDDD VSS
 
-* track and hold; both inputs have the same source impedance and nearly the same voltage, so their
-* charge at the hold edge matches. Dummy switches were left out: turning on and off out of step with
-* the switch, they pumped charge from the held node into top and ref every cycle.
+* track and hold
+* Complementary switches of equal width, whose channel charges mostly cancel. They are small because
+* every fC put into top reaches the replica's x. Dummy switches were tried and left out: turning on
+* and off out of step with the switch, they pumped charge from the held node into its source.
 xhbp hold_b hold VDDA VDDA sg13_hv_pmos w=2u l=0.5u      $ nmos gates of the switches
 xhbn hold_b hold VSS VSS sg13_hv_nmos w=1u l=0.5u        $ nmos gates of the switches
-xswpn held_p hold_b inp VSS sg13_hv_nmos w=3u l=0.45u    $ settles the held node within the 3 ns window
+xswpn held_p hold_b inp VSS sg13_hv_nmos w=3u l=0.45u    $ small, for little charge at the hold edge
 xswpp held_p hold inp VDDA sg13_hv_pmos w=3u l=0.45u     $ equal to the nmos
 xswnn held_n hold_b inn VSS sg13_hv_nmos w=3u l=0.45u    $ matches xswpn
 xswnp held_n hold inn VDDA sg13_hv_pmos w=3u l=0.45u     $ matches xswpp
@@ -34,9 +35,9 @@ xs2p strobe_d strobe_b VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ starts the latch one
 xs2n strobe_d strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ starts the latch one gate after its input stage
 
 * latch input stage
-* The input stage conducts all the time and only its reset switches follow the strobe. A tail switched
-* with the strobe stepped int_tail by 1.2 V, which kicked the held nodes by up to 30 mV through the preamp.
-xqt int_tail VSS VDDA VDDA sg13_hv_pmos w=2u l=2u $ long, limits the integrating current
+* The tail conducts all the time and only the reset switches follow the strobe, because a tail
+* switched with the strobe kicked the held nodes by up to 30 mV through the preamp.
+xqt int_tail VSS VDDA VDDA sg13_hv_pmos w=2u l=8u         $ long, so int_p and int_n ramp over a few ns
 xqip int_p pre_p int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ 1.6 mV sigma, divided by the preamp gain
 xqin int_n pre_n int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ matches xqip
 xqrp int_p strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
@@ -71,4 +72,29 @@ xrn2 q q_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
 xoup out q VDDD VSS sg13_hv_nmos w=2u l=0.5u $ gate at VDDA, so the pull-up reaches VDDD
 xodn out q_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ pulls a 5 fF input down in well under 1 ns
 
-.ends
+* estimated wire loads
+cw1 hold_b VSS 4f
+cw2 held_p VSS 2f
+cw3 held_n VSS 2f
+cw4 bias_p VSS 4f
+cw5 vcas VSS 2f
+cw6 pre_tail VSS 4f
+cw7 pre_dp VSS 2f
+cw8 pre_dn VSS 2f
+cw9 pre_p VSS 3f
+cw10 pre_n VSS 3f
+cw11 strobe_b VSS 3f
+cw12 strobe_d VSS 2f
+cw13 int_tail VSS 2f
+cw14 int_p VSS 3f
+cw15 int_n VSS 3f
+cw16 latch_tail VSS 1f
+cw17 latch_p VSS 3f
+cw18 latch_n VSS 3f
+cw19 set VSS 2f
+cw20 reset VSS 2f
+cw21 nor_q_b VSS 1f
+cw22 nor_q VSS 1f
+cw23 q VSS 3f
+cw24 q_b VSS 3f
+.ends comparator

@@ -12,4 +12,7 @@ xno out nb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ half of xpo, hv pmos is 
 xpob outb na VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xpo
 xnob outb na VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ same as xno
 
+* estimated wire loads
+cw1 na VSS 2f
+cw2 nb VSS 2f
 .ends lshift
