@@ -1,5 +1,7 @@
-.subckt sc_res S X CLK ph_en hold strobe VDDA VDDD VSS
-* csw between S and the replica's own x, cavg on S
+.subckt sc_res S X CLK ph_en hold strobe top VDDA VDDD VSS
+* csw between S and the replica's own x, cavg between S and x
+* The comparator samples top and not S. While phase 1 lasts, the current into csw drops a few mV
+* across the S switch, and only top carries the charge that phase 2 hands to x.
 * ph_en low stops the phases and ties S to x, so the replica current has a path in reset and after DONE
 
 * level shift
@@ -26,7 +28,7 @@ xb3 p2 c VSS VSS sg13_hv_nmos w=1u l=0.5u                $ nor of phase 2
 xb4 p2 p1d VSS VSS sg13_hv_nmos w=1u l=0.5u              $ nor of phase 2
 
 * delay pairs, about 3 ns of gap each side
-xd1p p1x p1 VDDA VDDA sg13_hv_pmos w=1u l=2u $ long channel sets the gap
+xd1p p1x p1 VDDA VDDA sg13_hv_pmos w=1u l=2u             $ long channel sets the gap
 xd1n p1x p1 VSS VSS sg13_hv_nmos w=0.5u l=2u             $ long channel sets the gap
 xd2p p1d p1x VDDA VDDA sg13_hv_pmos w=1u l=2u            $ long channel sets the gap
 xd2n p1d p1x VSS VSS sg13_hv_nmos w=0.5u l=2u            $ long channel sets the gap
@@ -53,13 +55,33 @@ xstn strobe t2b VSS VSS sg13_hv_nmos w=2u l=0.5u         $ strobe driver
 
 * switches, cmos pairs near 1 kohm so csw settles within a few ns
 xsw1n S s1 top VSS sg13_hv_nmos w=4u l=0.5u              $ about 1 kohm with its pmos
-xsw1p S s1b top VDDA sg13_hv_pmos w=8u l=0.5u            $ twice the nmos for hv hole mobility
+xsw1p S s1b top VDDA sg13_hv_pmos w=4u l=0.5u            $ equal to the nmos, so their charges cancel
 xsw2n X t2 top VSS sg13_hv_nmos w=4u l=0.5u              $ about 1 kohm with its pmos
-xsw2p X t2b top VDDA sg13_hv_pmos w=8u l=0.5u            $ twice the nmos
-xswrn S enab X VSS sg13_hv_nmos w=4u l=0.5u $ S to x while ph_en is low
-xswrp S ena X VDDA sg13_hv_pmos w=8u l=0.5u              $ S to x while ph_en is low
+xsw2p X t2b top VDDA sg13_hv_pmos w=4u l=0.5u            $ equal to the nmos
+xswrn S enab X VSS sg13_hv_nmos w=1u l=0.5u             $ S to x while ph_en is low
+xswrp S ena X VDDA sg13_hv_pmos w=1u l=0.5u             $ S to x while ph_en is low
 
 * capacitors, cmim against x so substrate noise stays off S
-xcsw top X cap_cmim w=56.5u l=56.5u $ 4.80 pf, see the note on charge injection
-xcav S X cap_cmim w=36.5u l=36.5u $ 2 pf, ripple below 0.2 v in phase 2
+xcsw top X cap_cmim w=54.25u l=54.25u                    $ 4.42 pf, with about 20 fF of switch junctions on top the 4.44 pf of rx = R_sc/4
+xcav S X cap_cmim w=36.5u l=36.5u                        $ 2 pf, ripple below 0.2 v in phase 2
+
+* estimated wire loads
+cw1 cb VSS 2f
+cw2 c VSS 2f
+cw3 gm VSS 1f
+cw4 a1m VSS 1f
+cw5 b1m VSS 1f
+cw6 p1 VSS 3f
+cw7 p2 VSS 3f
+cw8 p1x VSS 2f
+cw9 p1d VSS 2f
+cw10 p2x VSS 2f
+cw11 p2d VSS 2f
+cw12 hold VSS 10f
+cw13 s1 VSS 4f
+cw14 s1b VSS 4f
+cw15 t2 VSS 4f
+cw16 t2b VSS 4f
+cw17 strobe VSS 10f
+cw18 top VSS 3f
 .ends sc_res
