@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad", "ccr",
+CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad_core", "biquad", "ccr",
          "sc_res", "comparator", "ganta"]
 COSIM = ROOT / "build/rtl/sar_cal_cosim.vvp"
 
@@ -158,7 +158,7 @@ def calibrate(tone="dc 0 ac 1", tstop=None, extra_save="", extra_control="", nam
     vddd = env["vddd"]
     level = 0.5 * vddd
     probes = " ".join(f"v({bit})" for bit in CODE_BITS)
-    bias = "@n.xdut.xbq.xcc2.xcore.xpb1.nsg13_hv_pmos[ids]"
+    bias = "@n.xdut.xccr.xcore.xpb.nsg13_hv_pmos[ids]"
 
     if tstop is None:
         run_control = f"""stop when v(done) > {level}

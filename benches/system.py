@@ -8,7 +8,7 @@ SWING = 0.2
 # switches, clamps and the seg inverter of cc_core work in triode by design
 TRIODE = ("xsegi", "xsegn", "xsw1", "xst1", "xst2", "xsn1", "xsn2", "xsn3", "xcl1", "xcl3")
 IDLE = ("xm1b", "xm2b", "xm3b", "xm4b")
-CONVEYORS = {"cc1": "xdut.xbq.xcc1", "cc2": "xdut.xbq.xcc2", "ccr": "xdut.xccr"}
+CONVEYORS = {"cc1": "xdut.xbq.xcore.xcc1", "cc2": "xdut.xbq.xcore.xcc2", "ccr": "xdut.xccr"}
 
 
 def active(path, seg):

@@ -1,28 +1,38 @@
 .subckt ccr Y X ib seg gb S VDDA VSS
 * replica of cc2's input stage with one quarter output, -ix/4 into S
-xcore Y X ib seg d2 d4 gb vbp vbn VDDA VSS cc_core       $ two-slice input
+xcore Y X ib seg d2 d4 nb vbp vbn VDDA VSS cc_core       $ two-slice input, as cc2
+xpg gb ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit to the ground buffer, as cc2
 
-* cascoded mirror inputs
-xp2d p2s d2 VDDA VDDA sg13_hv_pmos w=16u l=0.5u ng=4 $ low vsg keeps m2 saturated at ss_hot, 3.0 v
-xp2k d2 vbp p2s VDDA sg13_hv_pmos w=16u l=0.5u ng=4 $ cascode, same vds as every copy
-xn4d n4s d4 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=4 $ 1.5 um fingers, shared by every copy
-xn4k d4 vbn n4s VSS sg13_hv_nmos w=6u l=0.5u ng=4        $ cascode of the diode
+* mirror inputs, the flipped voltage followers of cc2
+* the nmos input has four 1.5 um fingers where cc2 has two of 3 um, so one finger is an exact quarter
+xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ as cc2, one finger a quarter
+xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
+xp2s gp2 nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
+xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ same area as cc2's, one finger a quarter
+xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
+xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit, as cc2
+
+* wells of the input slices, sized as cc2's
+xwpy Y VDDA VSS isolbox w=7u l=6.5u $ m1a, m1b
+xwny Y VSS ddnwpsub w=11u l=8u $ m3a, m3b
+xwpx X VDDA VSS isolbox w=7u l=6.5u $ m2a, m2b
+xwnx X VSS ddnwpsub w=11u l=8u $ m4a, m4b
 
 * quarter output, one finger of each mirror device
-* Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at p2s,
-* no at n4s). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
+* Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at d2,
+* no at d4). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
 * the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
 * at a vds of only 0.11 V.
-xop po d2 VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1        $ one finger of xp2d, a quarter
+xop po gp2 VDDA VDDA sg13_hv_pmos w=1.925u l=0.8u ng=1   $ one finger of xp2d, a quarter
 xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
-xon no d4 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1        $ one finger of xn4d, a quarter
+xon no gn4 VSS VSS sg13_hv_nmos w=1.5u l=1u ng=1         $ one finger of xn4d, a quarter
 xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
 
 * amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
 * copy runs in triode and 1 mV of vds error is 1 % of its current
 xat at vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ tail, copy of the vbn diode
 xap1 ap po at VSS sg13_hv_nmos w=8u l=2u ng=2            $ diode side, large area for offset
-xap2 ay p2s at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
+xap2 ay d2 at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
 xal1 ap ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xal2 ay ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xag gp ay VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1          $ gain stage, twice xal1 for no systematic offset
@@ -32,7 +42,7 @@ xcp gp ay cap_cmim w=10u l=10u                           $ 0.15 pf miller capaci
 * amplifier of the nmos cascode, pmos pair, inputs near VSS
 * xn4d runs saturated, so no needs no vds copy under its loads; the pair's offset moves its current little
 xbt bt vbp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1         $ tail, copy of the vbp diode
-xbn1 bn n4s bt VDDA sg13_hv_pmos w=8u l=2u ng=2          $ diode side, large area for offset
+xbn1 bn d4 bt VDDA sg13_hv_pmos w=8u l=2u ng=2          $ diode side, large area for offset
 xbn2 gn no bt VDDA sg13_hv_pmos w=8u l=2u ng=2           $ output side, matches xbn1
 xbl1 bn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ mirror load, long for gain
 xbl2 gn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ matches xbl1
@@ -41,8 +51,8 @@ xcn gn VSS cap_cmim w=10u l=10u                          $ 0.15 pf dominant pole
 * estimated wire loads
 cw1 d2 VSS 3f
 cw2 d4 VSS 3f
-cw3 p2s VSS 2f
-cw4 n4s VSS 2f
+cw3 gp2 VSS 2f
+cw4 gn4 VSS 2f
 cw5 po VSS 2f
 cw6 no VSS 2f
 cw7 gp VSS 2f

@@ -54,15 +54,15 @@ xstp strobe t2b VDDA VDDA sg13_hv_pmos w=4u l=0.5u       $ strobe driver
 xstn strobe t2b VSS VSS sg13_hv_nmos w=2u l=0.5u         $ strobe driver
 
 * switches, cmos pairs near 1 kohm so csw settles within a few ns
-xsw1n S s1 top VSS sg13_hv_nmos w=4u l=0.5u              $ about 1 kohm with its pmos
-xsw1p S s1b top VDDA sg13_hv_pmos w=4u l=0.5u            $ equal to the nmos, so their charges cancel
-xsw2n X t2 top VSS sg13_hv_nmos w=4u l=0.5u              $ about 1 kohm with its pmos
-xsw2p X t2b top VDDA sg13_hv_pmos w=4u l=0.5u            $ equal to the nmos
+xsw1n S s1 top VSS sg13_hv_nmos w=6u l=0.5u              $ about 1 kohm with its pmos
+xsw1p S s1b top VDDA sg13_hv_pmos w=6u l=0.5u            $ equal to the nmos, so their charges cancel
+xsw2n X t2 top VSS sg13_hv_nmos w=6u l=0.5u              $ about 1 kohm with its pmos
+xsw2p X t2b top VDDA sg13_hv_pmos w=6u l=0.5u            $ equal to the nmos
 xswrn S enab X VSS sg13_hv_nmos w=1u l=0.5u             $ S to x while ph_en is low
 xswrp S ena X VDDA sg13_hv_pmos w=1u l=0.5u             $ S to x while ph_en is low
 
 * capacitors, cmim against x so substrate noise stays off S
-xcsw top X cap_cmim w=54.25u l=54.25u                    $ 4.42 pf, with about 20 fF of switch junctions on top the 4.44 pf of rx = R_sc/4
+xcsw top X cap_cmim w=66.95u l=66.95u                    $ 6.73 pf, with about 20 fF of switch junctions on top the 6.75 pf of rx = R_sc/4
 xcav S X cap_cmim w=36.5u l=36.5u                        $ 2 pf, ripple below 0.2 v in phase 2
 
 * estimated wire loads
