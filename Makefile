@@ -23,3 +23,30 @@ check: rtl test
 
 clean:
 	rm -rf build
+
+# drawn core
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LVS_CELL ?= biquad_core
+LVS_GDS ?= build/gds/$(LVS_CELL).gds
+LVS_SCHEMATIC ?= cells/$(LVS_CELL).sp
+LVS_JUNCTIONS ?= layout/$(LVS_CELL)_wells.sp
+LVS_DIR = build/layout/lvs
+
+.PHONY: layout layout-lvs layout-test
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/biquad_core.py
+
+# the kit's KLayout deck on the CDL form stands in for the isolboxes, which signoff's LVS refuses
+layout-lvs: layout
+	mkdir -p $(LVS_DIR)
+	python3 layout/cdl.py $(LVS_SCHEMATIC) $(LVS_CELL) $(LVS_JUNCTIONS) > $(LVS_DIR)/$(LVS_CELL).cdl
+	klayout -b -r $(KLAYOUT_TECH)/tech/lvs/sg13g2.lvs -rd input=$(CURDIR)/$(LVS_GDS) -rd topcell=$(LVS_CELL) \
+		-rd schematic=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).cdl -rd report=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).lvsdb \
+		-rd target_netlist=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).cir -rd run_mode=flat -rd thr=1 -rd top_lvl_pins=true \
+		> $(LVS_DIR)/$(LVS_CELL).log 2>&1
+	@grep -q "Netlists match" $(LVS_DIR)/$(LVS_CELL).log || { echo "kit LVS of $(LVS_CELL) failed, see $(LVS_DIR)/$(LVS_CELL).log"; exit 1; }
+	@echo "kit LVS of $(LVS_CELL): netlists match"
+
+layout-test:
+	python3 -m pytest -q layout/test_rules.py

@@ -6,6 +6,9 @@ from collections import defaultdict
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rules  # noqa: E402
+
 if db.Library.library_by_name("SG13_dev") is None:
     sys.exit("run with klayout -zz -r and KLAYOUT_PATH set to the kit's klayout folder")
 
@@ -555,92 +558,8 @@ def cap_array(name):
     return cell, units, ends
 
 
-# the two kit rules measured on the drawn shapes
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer(name))).merged()
-
-
-def boxes(polygons):
-    found = []
-    for polygon in polygons.each():
-        for piece in polygon.decompose_trapezoids():
-            found.append(piece.bbox())
-    return found
-
-
-def tie_distance(cell, step=0.05):
-    """Largest distance in um from N+ Activ outside NWell to a p+ tie in the same p-well."""
-    import numpy
-
-    nwell = region(cell, "NWell")
-    active, psd = region(cell, "Activ"), region(cell, "pSD")
-    nplus = active - psd - nwell
-    ties = (active & psd) - nwell
-    pwells = db.Region(cell.bbox().enlarged(1000, 1000)) - nwell
-    worst, where = 0.0, None
-    for pwell in pwells.each():
-        inside = db.Region(pwell)
-        diffusion = nplus & inside
-        if diffusion.is_empty():
-            continue
-        targets = numpy.array([[b.left, b.bottom, b.right, b.top] for b in boxes(ties & inside)], float) * ly.dbu
-        for piece in boxes(diffusion):
-            b = piece.to_dtype(ly.dbu)
-            xs = numpy.linspace(b.left, b.right, max(2, int(b.width() / step) + 1))
-            ys = numpy.linspace(b.bottom, b.top, max(2, int(b.height() / step) + 1))
-            px, py = [axis.ravel()[:, None] for axis in numpy.meshgrid(xs, ys)]
-            if len(targets) == 0:
-                return math.inf, b.center()
-            dx = numpy.maximum(numpy.maximum(targets[:, 0] - px, px - targets[:, 2]), 0)
-            dy = numpy.maximum(numpy.maximum(targets[:, 1] - py, py - targets[:, 3]), 0)
-            nearest = numpy.sqrt(dx * dx + dy * dy).min(axis=1)
-            if nearest.max() > worst:
-                worst = float(nearest.max())
-                where = db.DPoint(float(px[nearest.argmax(), 0]), float(py[nearest.argmax(), 0]))
-    return worst, where
-
-
-WIDE_RULES = [("Metal1", 0.3, 1.0, 0.22), ("Metal1", 10.0, 10.0, 0.6)] + \
-    [(metal, width, run, space) for metal in ("Metal2", "Metal3", "Metal4", "Metal5") for width, run, space in ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))] + \
-    [("TopMetal2", 5.0, 50.0, 5.0)]
-
-
-def wide_spaces(cell):
-    """For each rule: (metal, width, run, space needed, least space found within twice the need, or None)."""
-    found = []
-    for metal, width, run, space in WIDE_RULES:
-        shapes = region(cell, metal)
-        half = int(round(width / 2 / ly.dbu))
-        wide = shapes.sized(-half).sized(half)
-        least = None
-        if not wide.is_empty():
-            pairs = shapes.separation_check(wide, int(round(2 * space / ly.dbu)), False, db.Metrics.Projection, None,
-                                            int(round((run + 0.001) / ly.dbu)), None)
-            distances = [pair.distance() * ly.dbu for pair in pairs.each()]
-            least = min(distances) if distances else None
-        found.append((metal, width, run, space, least, not wide.is_empty()))
-    return found
-
-
-def report(cell):
-    distance, where = tie_distance(cell)
-    place = f" at ({where.x:.2f}, {where.y:.2f})" if where else ""
-    print(f"{cell.name}: largest distance from N+ Activ outside a well to a tie {distance:.2f} um{place}, limit 20 um (LU.b)")
-    failed = distance > 20.0
-    for metal, width, run, space, least, any_wide in wide_spaces(cell):
-        if not any_wide:
-            text = "no line this wide"
-        elif least is None:
-            text = f"no space under {2 * space:g} um"
-        else:
-            text = f"least space {least:.3f} um"
-            failed |= least < space - 1e-6
-        print(f"{cell.name}: {metal} beside lines wider than {width:g} um over a run above {run:g} um: {text}, needs {space:g} um")
-    return failed
-
-
 def count_rings(cell, junctions):
-    rings = region(cell, "nBuLay") & db.Region(cell.begin_shapes_rec(ly.layer(99, 31)))
+    rings = db.Region(cell.begin_shapes_rec(layer("nBuLay"))).merged() & db.Region(cell.begin_shapes_rec(ly.layer(99, 31)))
     drawn = rings.count()
     listed = sum(1 for kind, *_ in junctions if kind == "isolbox")
     print(f"{cell.name}: {drawn} isolation rings drawn, {listed} isolbox junctions listed")
@@ -679,14 +598,15 @@ junctions, stacks = source_wells(alone, [(core, db.DTrans(), {})])
 for net, x, y in core.labels:
     label(alone, "Metal4", net, x, y)
 label(alone, "Metal5", "iso", *stacks[0])
-failed = report(alone) | count_rings(alone, junctions)
+failed = rules.report(alone) | count_rings(alone, junctions)
+write_junctions("build/layout/cc_core_wells_junctions.sp", "cc_core_wells_junctions", junctions, ["Y", "X", "iso", "VSS"])
 
 caps, units, bus = cap_array("cap_array")
 for net, (x, y) in bus.items():
     label(caps, "TopMetal2", net, x, y)
 label(caps, "Metal5", "VSS", -CAP_BORDER / 2, -CAP_BORDER / 2)
 print(f"cap_array: {units['n1']} units on n1, {units['n2']} on n2, {units['VSS']} dummies, each {CAP_SIDE:g} um square")
-failed |= report(caps)
+failed |= rules.report(caps, ties=False)
 
 # the leaf as far as it is drawn
 leaf = ly.create_cell("biquad_core")
@@ -697,7 +617,7 @@ for index, (name, nets) in enumerate(CONVEYORS):
     placed.append((core, trans, nets))
 junctions, stacks = source_wells(leaf, placed)
 leaf.insert(db.DCellInstArray(caps.cell_index(), db.DTrans(0.0, core.height + 10.0)))
-failed |= report(leaf) | count_rings(leaf, junctions)
+failed |= rules.report(leaf) | count_rings(leaf, junctions)
 write_junctions("layout/biquad_core_wells.sp", "biquad_core_wells", junctions, ["VIN", "n1", "n2", "x2", "x3", "iso", "VSS"])
 
 write(leaf, "build/gds/biquad_core.gds")
