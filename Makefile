@@ -26,6 +26,7 @@ clean:
 
 # drawn core
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CELLS ?= cells
 LVS_CELL ?= biquad_core
 LVS_GDS ?= build/gds/$(LVS_CELL).gds
 LVS_SCHEMATIC ?= cells/$(LVS_CELL).sp
@@ -35,7 +36,7 @@ LVS_DIR = build/layout/lvs
 .PHONY: layout layout-lvs layout-test
 
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/biquad_core.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/biquad_core.py -rd cells=$(CELLS)
 
 # the kit's KLayout deck on the CDL form stands in for the isolboxes, which signoff's LVS refuses
 layout-lvs: layout

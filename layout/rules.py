@@ -71,9 +71,12 @@ def wide_spaces(cell, reach=10.0):
         wide = shapes.sized(-half).sized(half)
         least = None
         if not wide.is_empty():
-            pairs = shapes.separation_check(wide, int(round(max(reach, 2 * space) / dbu)), False, db.Metrics.Projection, None,
-                                            int(round((run + 0.001) / dbu)), None)
-            distances = [pair.distance() * dbu for pair in pairs.each()]
+            # space_check sees notches too, where a strap has merged the wide line with its neighbour
+            pairs = shapes.space_check(int(round(max(reach, 2 * space) / dbu)), False, db.Metrics.Projection, None,
+                                       int(round((run + 0.001) / dbu)), None)
+            edges = wide.edges()
+            distances = [pair.distance() * dbu for pair in pairs.each()
+                         if not (db.Edges([pair.first, pair.second]) & edges).is_empty()]
             least = min(distances) if distances else None
         found.append((metal, width, run, space, least, not wide.is_empty()))
     return found

@@ -73,6 +73,11 @@ def test_least_space_beside_a_wide_line(order):
     assert least(cell, "Metal2", 0.39) == pytest.approx(0.3, abs=0.001)
 
 
+def test_notch_of_one_shape_counts():
+    cell = cell_with([("Metal5", (0, 0, 12, 30)), ("Metal5", (12.5, 0, 24, 30)), ("Metal5", (11, 5, 13, 7))])
+    assert least(cell, "Metal5", 10.0) == pytest.approx(0.5, abs=0.001)
+
+
 def test_narrow_lines_and_short_runs_are_left_out():
     cell = cell_with([("Metal2", (0, 0, 5, 0.3)), ("Metal2", (0, 0.52, 5, 0.82))])
     assert least(cell, "Metal2", 0.39) is None
