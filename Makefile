@@ -29,7 +29,7 @@ KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS ?= cells
 LVS_CELL ?= biquad_core
 LVS_GDS ?= build/gds/$(LVS_CELL).gds
-LVS_SCHEMATIC ?= cells/$(LVS_CELL).sp
+LVS_SCHEMATIC ?= $(addprefix $(CELLS)/,$(LVS_CELL).sp cc1.sp cc2.sp cc3.sp cc_core.sp)
 LVS_JUNCTIONS ?= layout/$(LVS_CELL)_wells.sp
 LVS_DIR = build/layout/lvs
 
@@ -41,7 +41,7 @@ layout:
 # the kit's KLayout deck on the CDL form stands in for the isolboxes, which signoff's LVS refuses
 layout-lvs: layout
 	mkdir -p $(LVS_DIR)
-	python3 layout/cdl.py $(LVS_SCHEMATIC) $(LVS_CELL) $(LVS_JUNCTIONS) > $(LVS_DIR)/$(LVS_CELL).cdl
+	python3 layout/cdl.py $(LVS_CELL) $(LVS_JUNCTIONS) $(LVS_SCHEMATIC) > $(LVS_DIR)/$(LVS_CELL).cdl
 	klayout -b -r $(KLAYOUT_TECH)/tech/lvs/sg13g2.lvs -rd input=$(CURDIR)/$(LVS_GDS) -rd topcell=$(LVS_CELL) \
 		-rd schematic=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).cdl -rd report=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).lvsdb \
 		-rd target_netlist=$(CURDIR)/$(LVS_DIR)/$(LVS_CELL).cir -rd run_mode=flat -rd thr=1 -rd top_lvl_pins=true \

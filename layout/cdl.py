@@ -57,14 +57,16 @@ def convert(words, junction):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: cdl.py SCHEMATIC CELL [JUNCTIONS]")
-    cells = subckts(sys.argv[1])
-    if sys.argv[2] not in cells:
-        sys.exit(f"{sys.argv[1]} has no subcircuit {sys.argv[2]}")
-    if len(sys.argv) == 4:
-        for ports, devices in subckts(sys.argv[3]).values():
-            cells[sys.argv[2]][1].extend(devices)
+    if len(sys.argv) < 4:
+        sys.exit("usage: cdl.py CELL JUNCTIONS SCHEMATIC...")
+    cell, junctions, schematics = sys.argv[1], sys.argv[2], sys.argv[3:]
+    cells = {}
+    for path in schematics:
+        cells.update(subckts(path))
+    if cell not in cells:
+        sys.exit(f"no subcircuit {cell} in {' '.join(schematics)}")
+    for ports, devices in subckts(junctions).values():
+        cells[cell][1].extend(devices)
     count = 0
     for name, (ports, devices) in cells.items():
         print(f".SUBCKT {name} {' '.join(ports)}")
