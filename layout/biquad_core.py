@@ -21,10 +21,10 @@ JUNCTIONS = globals().get("junctions", "layout/biquad_core_wells.sp")
 CORE_ROWS = [
     ("iso", [("Y", ["ptap", "xm1b", "xm1a"]), ("X", ["xm2a", "xm2b", "ptap"])]),
     ("nwell", [("Y", ["ntap", "xm3b", "xm3a"]), ("X", ["xm4a", "xm4b", "ntap"])]),
+    ("sub", [("VSS", ["ptap", "xcl1", "xsegn", "xgna", "xgno", "xgnb", "xgnf", "xrn", "ptap"])]),
+    ("vdda", [("VDDA", ["ntap", "xcl3", "xsegi", "xgpa", "xgpo", "ntap", "xgpb", "xgpf", "xrp", "xrns", "ntap"])]),
     ("sub", [("VSS", ["ptap", "xnb", "xna", "xnba", "xnbb", "xrps", "ptap"])]),
-    ("sub", [("VSS", ["ptap", "xsegn", "xgna", "xgno", "xgnb", "xgnf", "xrn", "xcl1", "ptap"])]),
     ("vdda", [("VDDA", ["ntap", "xpb", "xpa", "xpba", "ntap", "xpbb", "xpc", "ntap"])]),
-    ("vdda", [("VDDA", ["ntap", "xsegi", "xgpa", "xgpo", "xgpb", "ntap", "xgpf", "xrp", "xrns", "xcl3", "ntap"])]),
 ]
 
 # mirror copies in one row each, dummies at the ends; names a conveyor lacks are skipped
@@ -178,7 +178,7 @@ class Block:
         self.ports = ports
         self.wells, self.iso_tracks, self.trunks = [], [], {}
         placed = self.place(rows, devices)
-        fixed, y, self.core_x = {}, 0.0, 0.0
+        fixed, y, self.core_x, self.reserved = {}, 0.0, 0.0, []
         if below:
             block, where, nets = below
             self.width = max(self.width, block.width)
@@ -186,6 +186,7 @@ class Block:
             self.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(self.core_x, 0.0)))
             for port in block.ports:
                 fixed[nets[port]] = (self.core_x + block.trunks[port], block.height)
+            self.reserved = [self.core_x + x for x in block.trunks.values()]
             self.wells += [(kind, nets.get(net, net), area.moved(self.core_x, 0.0)) for kind, net, area in block.wells]
             y = block.height + WELL_GAP
         self.route(placed, y, fixed)
@@ -261,7 +262,7 @@ class Block:
         for tracks, _ in channels:
             for net, track in tracks.items():
                 where[net].append(track)
-        taken = [x for x, _ in fixed.values()]
+        taken = self.reserved
         slot = 0
         for net in sorted(where, key=lambda net: (-len(where[net]), net)):
             if net in fixed or (len(where[net]) < 2 and net not in self.ports):
@@ -274,12 +275,17 @@ class Block:
                 self.width = self.trunks[net] + 1.0
         for net, (x, _) in fixed.items():
             self.trunks[net] = x
+        # ports leave at the bottom edge, where the leaf's channel lies
         for net, x in self.trunks.items():
             ys = where.get(net, [])
-            low = fixed[net][1] if net in fixed else min(ys) - 0.15
-            high = self.height if net in self.ports else max(ys) + 0.15
-            if net in fixed and not ys and net not in self.ports:
-                continue
+            if net in fixed:
+                if not ys:
+                    continue
+                low, high = fixed[net][1], max(ys) + 0.15
+            elif net in self.ports:
+                low, high = 0.0, (max(ys) + 0.15 if self.reserved else self.height)
+            else:
+                low, high = min(ys) - 0.15, max(ys) + 0.15
             box(cell, "Metal4", x - 0.15, low, x + 0.15, high)
             for track in ys:
                 square(cell, "Via3", x, track, 0.19)
@@ -364,7 +370,7 @@ def cap_array(name, side, counts):
     track_net = ["n1" if g % 2 == 0 else "n2" for g in range(columns + 1)]
     present = {(c, r) for r in range(rows + 2) for c in range(columns + 2)
                if not (0 < r <= rows and 0 < c <= columns) or (c - 1, r - 1) in nets}
-    units = defaultdict(int)
+    units, served = defaultdict(int), {}
     for row in range(rows + 2):
         for column in range(columns + 2):
             x, y = column * pitch, row * pitch
@@ -403,27 +409,24 @@ def cap_array(name, side, counts):
             via = gx + sign * (gap / 2 + inset + 1.0)
             box(cell, "TopMetal2", gx, centre - 1.0, via + sign * 0.95, centre + 1.0)
             square(cell, "TopVia2", via, centre, 0.9)
+            served[g] = max(served.get(g, 0.0), centre + 1.0)
 
-    # n1 gaps drop below the array, n2 gaps join a bus above it that drops at the right
-    drops = {}
-    top_bus = height + CAP_BORDER + 1.0
-    low = -CAP_BORDER - 6.0
-    for g in range(columns + 1):
+    # both buses below the array: n1 on TopMetal1, n2 on TopMetal2 under it, crossing the n1 gap tracks
+    # a gap track runs from its bus to the last tab that it serves, and unused gaps stay empty
+    n1 = [gap_x(g) for g in sorted(served) if track_net[g] == "n1"]
+    n2 = [gap_x(g) for g in sorted(served) if track_net[g] == "n2"]
+    for g, end in served.items():
         gx = gap_x(g)
         if track_net[g] == "n1":
-            box(cell, "TopMetal2", gx - 1.0, low, gx + 1.0, height - 1.0)
+            box(cell, "TopMetal2", gx - 1.0, -7.0, gx + 1.0, end)
+            square(cell, "TopVia2", gx, -6.0, 0.9)
         else:
-            box(cell, "TopMetal2", gx - 1.0, 1.0, gx + 1.0, top_bus + 2.0)
-    n1 = [gap_x(g) for g in range(columns + 1) if track_net[g] == "n1"]
-    n2 = [gap_x(g) for g in range(columns + 1) if track_net[g] == "n2"]
-    box(cell, "TopMetal2", min(n1) - 1.0, low, max(n1) + 1.0, low + 2.0)
-    right = width + CAP_BORDER + 4.0
-    box(cell, "TopMetal2", min(n2) - 1.0, top_bus, right + 1.0, top_bus + 2.0)
-    box(cell, "TopMetal2", right - 1.0, low, right + 1.0, top_bus + 2.0)
-    drops["n1"] = (min(n1), low + 1.0)
-    drops["n2"] = (right, low + 1.0)
-    drops["VSS"] = (-0.3, -0.3)
-    return cell, units, drops, width + 2 * CAP_BORDER + 6.0
+            box(cell, "TopMetal2", gx - 1.0, -11.0, gx + 1.0, end)
+    box(cell, "TopMetal1", min(n1) - 1.0, -7.0, max(n1) + 1.0, -5.0)
+    box(cell, "TopMetal2", min(n2) - 1.0, -11.0, max(n2) + 1.0, -9.0)
+    buses = {"n1": (min(n1), max(n1), -6.0, "TopMetal1"), "n2": (min(n2), max(n2), -10.0, "TopMetal2"),
+             "VSS": (-0.3, -0.3, -0.3, "Metal5")}
+    return cell, units, buses
 
 
 def stack_down(cell, x, y, top_layer):
@@ -479,7 +482,7 @@ for ring in rings:
         box(leaf, "Metal2", cx - 0.1, min(cy - 0.145, track - 0.15), cx + 0.1, max(cy + 0.145, track + 0.15))
         square(leaf, "Via2", cx, track, 0.19)
 
-# leaf channel: a track for each port, trunks of the conveyors rise into it
+# leaf channel below the conveyors, where their port trunks end
 counts = defaultdict(int)
 cap_side = None
 for name, (model, nets, params) in leaf_instances.items():
@@ -489,30 +492,33 @@ for name, (model, nets, params) in leaf_instances.items():
         if cap_side not in (None, side) or number(params["l"]) != number(params["w"]):
             sys.exit("capacitor units must be equal squares")
         cap_side = side
-caps, units, drops, caps_width = cap_array("cap_array", cap_side, counts)
+caps, units, buses = cap_array("cap_array", cap_side, counts)
 
-base = max(height for points in tops.values() for _, height in points) + 1.0
-tracks = {net: base + 0.6 + index * PITCH for index, net in enumerate(leaf_ports)}
+base = -(MARGIN["iso"] + WELL_GAP)
+tracks = {net: base - 0.6 - index * PITCH for index, net in enumerate(leaf_ports)}
 reach = defaultdict(list)
 for net, points in tops.items():
-    for tx, height in points:
-        box(leaf, "Metal4", tx - 0.15, height, tx + 0.15, tracks[net] + 0.15)
+    for tx, _ in points:
+        box(leaf, "Metal4", tx - 0.15, tracks[net] - 0.15, tx + 0.15, 0.0)
         square(leaf, "Via3", tx, tracks[net], 0.19)
         reach[net].append(tx)
 
-# capacitor array above, its drops to Metal4 and down to their tracks
-caps_y = tracks[leaf_ports[-1]] + 12.0
-caps_x = 5.0
+# capacitor array below, mirrored so that its buses face the channel; each rises on Metal4 to its track
+caps_x, caps_y = 5.0, min(tracks.values()) - 14.0
 taken = [tx for xs in reach.values() for tx in xs]
-leaf.insert(db.DCellInstArray(caps.cell_index(), db.DTrans(caps_x, caps_y)))
-for net, (dx, dy) in drops.items():
-    sx, sy = caps_x + dx, caps_y + dy
-    stack_down(leaf, sx, sy, "Metal5" if net == "VSS" else "TopMetal2")
+leaf.insert(db.DCellInstArray(caps.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(caps_x, caps_y))))
+for net, (low, high, dy, top_layer) in buses.items():
+    wanted = sum(reach[net]) / len(reach[net])
+    sx = grid(min(max(wanted, caps_x + low), caps_x + high))
+    sy = caps_y - dy
     px = sx
     while any(abs(px - tx) < 1.0 for tx in taken):
-        px += 0.5
+        px += 0.5 if px < caps_x + high or net == "VSS" else -0.5
+    if net != "VSS":
+        sx = px
+    stack_down(leaf, sx, sy, top_layer)
     box(leaf, "Metal4", min(sx, px) - 0.3, sy - 0.3, max(sx, px) + 0.3, sy + 0.3)
-    box(leaf, "Metal4", px - 0.3, tracks[net] - 0.15, px + 0.3, sy)
+    box(leaf, "Metal4", px - 0.3, sy, px + 0.3, tracks[net] + 0.15)
     square(leaf, "Via3", px, tracks[net], 0.19)
     reach[net].append(px)
     taken.append(px)
