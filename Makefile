@@ -33,7 +33,7 @@ LVS_SCHEMATIC ?= $(addprefix $(CELLS)/,$(LVS_CELL).sp cc1.sp cc2.sp cc3.sp cc_co
 LVS_JUNCTIONS ?= layout/$(LVS_CELL)_wells.sp
 LVS_DIR = build/layout/lvs
 
-.PHONY: layout layout-lvs layout-test
+.PHONY: layout layout-lvs layout-test layout-plot
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/biquad_core.py -rd cells=$(CELLS)
@@ -51,3 +51,6 @@ layout-lvs: layout
 
 layout-test:
 	python3 -m pytest -q layout/test_rules.py
+
+layout-plot: layout
+	python3 layout/plot.py build/gds/biquad_core.gds biquad_core doc/layout.png

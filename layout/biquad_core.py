@@ -53,7 +53,6 @@ SIDE = {"vdda": 1.0, "nwell": 2.0, "iso": 2.8, "sub": 1.0}
 HOLE_MARGIN = 0.7
 RING = 1.05
 CONVEYOR_GAP = 1.0
-CAP_BORDER = 3.0
 
 ly = db.Layout()
 ly.technology_name = "sg13g2"
@@ -109,7 +108,7 @@ def subckt(name):
         params = dict(word.split("=") for word in words if "=" in word)
         plain = [word for word in words if "=" not in word]
         if plain[-1] in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            devices[plain[0]] = {"kind": plain[-1][-4:], "d": plain[1], "g": plain[2], "s": plain[3],
+            devices[plain[0]] = {"kind": plain[-1][-4:], "d": plain[1], "g": plain[2], "s": plain[3], "b": plain[4],
                                  "w": number(params["w"]) * 1e6, "l": number(params["l"]) * 1e6,
                                  "ng": int(params.get("ng", 1))}
         else:
@@ -205,6 +204,8 @@ class Block:
                     elif item == "dummy":
                         neighbour = next(other for other in names[index + 1:] + names[:index][::-1] if other in known)
                         parts.append((item, mos_cell(**sizes(known[neighbour])), {"d": net, "g": net, "s": net}))
+                    elif known[item]["b"] != net:
+                        sys.exit(f"{self.cell.name}: {item} has its bulk on {known[item]['b']}, its well is on {net}")
                     else:
                         parts.append((item, mos_cell(**sizes(devices.pop(item))), known[item]))
                 row.append((net, parts))
@@ -217,7 +218,7 @@ class Block:
 
     def route(self, placed, y, fixed):
         cell, channels = self.cell, []
-        for number, (kind, row) in enumerate(placed):
+        for position, (kind, row) in enumerate(placed):
             # parts left to right, a second group at the right edge
             pins, areas = [], []
             for index, (net, parts) in enumerate(row):
@@ -253,7 +254,7 @@ class Block:
                 spans["iso"] += [0.3, self.width - 0.3]
                 self.iso_tracks.append((tracks["iso"], 0.0, self.width))
             channels.append((tracks, spans))
-            following = placed[number + 1][0] if number + 1 < len(placed) else "sub"
+            following = placed[position + 1][0] if position + 1 < len(placed) else "sub"
             y = max(tracks[nets[-1]] + 1.15, top + MARGIN[kind] + WELL_GAP + MARGIN[following]) + WELL_GAP
 
         # trunks for nets in more than one channel and for ports
@@ -457,7 +458,7 @@ core = Block("cc_core", CORE_ROWS, dict(core_devices), core_ports + ["iso"])
 # conveyors side by side
 leaf_ports, _, leaf_instances = subckt("biquad_core")
 leaf = ly.create_cell("biquad_core")
-x, tops, wells, iso_tracks = 0.0, {}, [], []
+x, ends, wells, iso_tracks = 0.0, defaultdict(list), [], []
 for name, where in CONVEYORS:
     cell_name, nets, _ = leaf_instances[name]
     block = conveyor_block(cell_name, where)
@@ -465,11 +466,10 @@ for name, where in CONVEYORS:
     ports = dict(zip(subckt(cell_name)[0], nets))
     ports["iso"] = "iso"
     for port, net in ports.items():
-        tops.setdefault(net, []).append((x + block.trunks[port], block.height))
+        ends[net].append(x + block.trunks[port])
     wells += [(kind, ports.get(net, net), area.moved(x, 0.0)) for kind, net, area in block.wells]
     iso_tracks += [(y, x + block.core_x + low, x + block.core_x + high) for y, low, high in core.iso_tracks]
     x += block.width + CONVEYOR_GAP
-conveyors_width = x - CONVEYOR_GAP
 
 # wells, and a stub from each ring's upper corners to the iso track of its core
 junctions, rings = source_wells(leaf, wells)
@@ -497,8 +497,8 @@ caps, units, buses = cap_array("cap_array", cap_side, counts)
 base = -(MARGIN["iso"] + WELL_GAP)
 tracks = {net: base - 0.6 - index * PITCH for index, net in enumerate(leaf_ports)}
 reach = defaultdict(list)
-for net, points in tops.items():
-    for tx, _ in points:
+for net, points in ends.items():
+    for tx in points:
         box(leaf, "Metal4", tx - 0.15, tracks[net] - 0.15, tx + 0.15, 0.0)
         square(leaf, "Via3", tx, tracks[net], 0.19)
         reach[net].append(tx)
