@@ -46,6 +46,7 @@ LAYERS = {
 }
 
 PITCH = 0.6
+TRUNK_PITCH = 1.2
 PART_SPACE = 0.9
 WELL_GAP = 2.0
 MARGIN = {"vdda": 0.62, "nwell": 0.8, "iso": 1.75, "sub": 0.3}
@@ -170,7 +171,8 @@ def tap_cell(kind, height):
     return tap_cells[key]
 
 
-# rows of parts, a channel of Metal3 tracks above each row (one track a net), Metal4 trunks between channels
+# rows of parts, a channel of Metal3 tracks above each row (one track a net), Metal4 trunks between channels;
+# trunks and the leaf's tracks run long, so they get twice the pitch to keep coupling off n1 and n2
 class Block:
     def __init__(self, name, rows, devices, ports, below=None):
         self.cell = ly.create_cell(name)
@@ -268,9 +270,9 @@ class Block:
         for net in sorted(where, key=lambda net: (-len(where[net]), net)):
             if net in fixed or (len(where[net]) < 2 and net not in self.ports):
                 continue
-            while any(abs(1.0 + slot * PITCH - x) < PITCH - 0.01 for x in taken):
+            while any(abs(1.0 + slot * TRUNK_PITCH - x) < TRUNK_PITCH - 0.01 for x in taken):
                 slot += 1
-            self.trunks[net] = 1.0 + slot * PITCH
+            self.trunks[net] = 1.0 + slot * TRUNK_PITCH
             slot += 1
             if self.trunks[net] > self.width - 1.0:
                 self.width = self.trunks[net] + 1.0
@@ -495,7 +497,7 @@ for name, (model, nets, params) in leaf_instances.items():
 caps, units, buses = cap_array("cap_array", cap_side, counts)
 
 base = -(MARGIN["iso"] + WELL_GAP)
-tracks = {net: base - 0.6 - index * PITCH for index, net in enumerate(leaf_ports)}
+tracks = {net: base - 0.6 - index * TRUNK_PITCH for index, net in enumerate(leaf_ports)}
 reach = defaultdict(list)
 for net, points in ends.items():
     for tx in points:
