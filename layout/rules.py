@@ -94,7 +94,7 @@ def report(cell, reach=10.0, ties=True):
         if not any_wide:
             text = "no line this wide"
         elif least is None:
-            text = f"no space under {max(reach, 2 * space):g} um"
+            text = f"no neighbour within {max(reach, 2 * space):g} um along a run above {run:g} um"
         else:
             text = f"least space {least:.3f} um"
             failed |= least < space - 1e-6
