@@ -7,6 +7,6 @@ The port channel and the capacitor array now lie below the conveyors, so that th
 
 Magic's netlist then showed n1 coupled to LP, n2 and the bias nets by 10 to 30 fF each, where Metal4 trunks and the port channel's tracks ran side by side at 0.3 um spacing. Those nets are low impedances in the bench and in the filter, so the coupling counts as capacitance on n1. Trunks and port tracks now have a 1.2 um pitch. The bench then read 429 fF on n1 and 400 fF on n2 (tt, seg 0), with 162 fF of wiring on n1.
 
-A cc_core drawn narrower, with eight rows instead of six so that M1 and M2 sat 12 um apart instead of 29 um, read 530 fF on n1 and 490 fF on n2. Its longer trunks, d2 and d4 among them, coupled more to the X and Y trunks, so the six-row core was kept.
+A cc_core drawn narrower, with eight rows instead of six so that M1 and M2 sat 12 um apart instead of 29 um, read 530 fF on n1 and 490 fF on n2. Its trunks ran closer together and coupled n1 to ib1 and to cc3's nb by about 20 fF each, so the six-row core was kept.
 
-The remaining figures are still above the 3.5 % of C1 that the review allows on n1, because of the devices and wells of three conveyor terminals. That share is set by the conveyors' sizes, not by the drawing.
+These figures predate a later change of cc_core's input diode. With it, the bench reads 429 fF on n1 and 402 fF on n2 at tt, seg 0. They are still above the 3.5 % of C1 that the review allows on n1, because of the devices and wells of three conveyor terminals. That share is set by the conveyors' sizes, not by the drawing.
