@@ -46,7 +46,7 @@ Every port is a Metal3 track of the port channel with a label on it.
 Wells and rings
 ---------------
 
-The script writes ``layout/biquad_core_wells.sp``, a subcircuit with one isolbox for each isolated p-well and one ddnwpsub for each source-tied n-well, with the drawn sizes. It belongs one level above the leaf, with iso tied to VDDA, because signoff's LVS refuses an isolbox in the schematic. The script also counts the rings in the layout (nBuLay under the isolbox marker) against the isolbox junctions that it writes, and stops when they differ.
+The script writes ``layout/biquad_core_wells.sp``, a subcircuit with one isolbox for each isolated p-well and one ddnwpsub for each source-tied n-well, with the drawn sizes. It belongs one level above the leaf, with iso tied to VDDA, because signoff's LVS refuses an isolbox in the schematic. The script also counts the rings in the layout (nBuLay under the isolbox marker) against the isolbox junctions that it writes, and traces the metal from each ring's Metal1 to its label. It stops when the counts differ or when a ring is on any net but iso. LVS cannot make the second check, because a ring carries no device, so a ring tied to VSS alone would pass it.
 
 .. list-table::
    :header-rows: 1

@@ -9,8 +9,15 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rules  # noqa: E402
 
+
+# klayout ends with status 0 after sys.exit("message"), so a failure prints its reason and exits with 1
+def stop(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 if db.Library.library_by_name("SG13_dev") is None:
-    sys.exit("run with klayout -zz -r and KLAYOUT_PATH set to the kit's klayout folder")
+    stop("run with klayout -zz -r and KLAYOUT_PATH set to the kit's klayout folder")
 
 # klayout -rd cells=FOLDER reads the schematics from elsewhere
 CELLS = globals().get("cells", "cells")
@@ -100,7 +107,7 @@ def subckt(name):
     text = open(os.path.join(CELLS, f"{name}.sp")).read().replace("\n+", " ")
     body = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if body is None:
-        sys.exit(f"{CELLS}/{name}.sp has no subcircuit {name}")
+        stop(f"{CELLS}/{name}.sp has no subcircuit {name}")
     devices, instances = {}, {}
     for line in body.group(2).splitlines():
         words = line.split("$")[0].split()
@@ -132,7 +139,7 @@ def mos_cell(kind, w, l, ng):
         strips = sorted(p.bbox().to_dtype(ly.dbu).center().x for p in region(pcell, "Metal1").each())
         gates = sorted(p.bbox().to_dtype(ly.dbu) for p in region(pcell, "GatPoly").each())
         if len(strips) != ng + 1 or len(gates) != ng:
-            sys.exit(f"{kind} w={w} l={l} ng={ng}: the PCell drew {len(strips)} strips and {len(gates)} gates")
+            stop(f"{kind} w={w} l={l} ng={ng}: the PCell drew {len(strips)} strips and {len(gates)} gates")
 
         gate_x = gates[0].center().x
         box(cell, "GatPoly", gates[0].left, height + 0.18, gates[-1].right, height + 0.5)
@@ -207,13 +214,13 @@ class Block:
                         neighbour = next(other for other in names[index + 1:] + names[:index][::-1] if other in known)
                         parts.append((item, mos_cell(**sizes(known[neighbour])), {"d": net, "g": net, "s": net}))
                     elif known[item]["b"] != net:
-                        sys.exit(f"{self.cell.name}: {item} has its bulk on {known[item]['b']}, its well is on {net}")
+                        stop(f"{self.cell.name}: {item} has its bulk on {known[item]['b']}, its well is on {net}")
                     else:
                         parts.append((item, mos_cell(**sizes(devices.pop(item))), known[item]))
                 row.append((net, parts))
             found.append((kind, row))
         if devices:
-            sys.exit(f"{self.cell.name}: no place for {', '.join(sorted(devices))}")
+            stop(f"{self.cell.name}: no place for {', '.join(sorted(devices))}")
         self.width = max(sum(part[1][1] for _, parts in row for part in parts) + PART_SPACE * sum(len(parts) - 1 for _, parts in row)
                          + 2 * SIDE[kind] * len(row) for kind, row in found)
         return found
@@ -441,6 +448,26 @@ def stack_down(cell, x, y, top_layer):
     square(cell, "Metal4", x, y, 0.6)
 
 
+def ring_nets(cell, rings):
+    """The labelled metal net that each ring's Metal1 belongs to; LVS sees no device on a ring, so it can't tell."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+    regions = {name: l2n.make_layer(layer(name), name) for name in stack}
+    texts = l2n.make_text_layer(layer("Metal3", 25), "labels")
+    for name in stack:
+        l2n.connect(regions[name])
+    for index in range(1, len(stack), 2):
+        l2n.connect(regions[stack[index - 1]], regions[stack[index]])
+        l2n.connect(regions[stack[index]], regions[stack[index + 1]])
+    l2n.connect(regions["Metal3"], texts)
+    l2n.extract_netlist()
+    nets = []
+    for ring in rings:
+        net = l2n.probe_net(regions["Metal1"], db.DPoint(ring.center().x, ring.bottom - 0.525))
+        nets.append(net.name if net and net.name else "nothing")
+    return nets
+
+
 def write_junctions(path, name, junctions, ports):
     lines = [f".subckt {name} {' '.join(ports)}"]
     for index, (kind, net, length, width) in enumerate(junctions):
@@ -492,7 +519,7 @@ for name, (model, nets, params) in leaf_instances.items():
         counts[nets[0]] += 1
         side = number(params["w"]) * 1e6
         if cap_side not in (None, side) or number(params["l"]) != number(params["w"]):
-            sys.exit("capacitor units must be equal squares")
+            stop("capacitor units must be equal squares")
         cap_side = side
 caps, units, buses = cap_array("cap_array", cap_side, counts)
 
@@ -535,7 +562,9 @@ print(f"capacitors: {units['n1']} units on n1, {units['n2']} on n2, {units['VSS'
 failed = rules.report(leaf)
 drawn = (region(leaf, "nBuLay") & region(leaf, "Recog")).count()
 listed = sum(1 for kind, *_ in junctions if kind == "isolbox")
-print(f"isolation rings: {drawn} drawn, {listed} isolbox junctions written")
+tied = ring_nets(leaf, rings)
+print(f"isolation rings: {drawn} drawn, {listed} isolbox junctions written, tied to {', '.join(sorted(set(tied)))}")
+failed |= any(net != "iso" for net in tied)
 for kind, net, length, width in junctions:
     print(f"  {kind} on {net}: {fmt(length)} by {fmt(width)} um")
 failed |= drawn != listed
@@ -546,4 +575,4 @@ options = db.SaveLayoutOptions()
 options.add_cell(leaf.cell_index())
 ly.write(GDS, options)
 if failed:
-    sys.exit("a measured rule failed")
+    stop("a measured rule failed")
