@@ -46,7 +46,7 @@ Every port is a Metal3 track of the port channel with a label on it.
 Wells and rings
 ---------------
 
-The script writes ``layout/biquad_core_wells.sp``, a subcircuit with one isolbox for each isolated p-well and one ddnwpsub for each source-tied n-well, with the drawn sizes. It belongs one level above the leaf, with iso tied to VDDA, because signoff's LVS refuses an isolbox in the schematic. The script also counts the rings in the layout (nBuLay under the isolbox marker) against the isolbox junctions that it writes, and traces the metal from each ring's Metal1 to its label. It stops when the counts differ or when a ring is on any net but iso. LVS cannot make the second check, because a ring carries no device, so a ring tied to VSS alone would pass it.
+The script writes ``layout/biquad_core_wells.sp``, a subcircuit with one isolbox for each isolated p-well and one ddnwpsub for each source-tied n-well, with the drawn sizes. It belongs one level above the leaf, with iso tied to VDDA, because signoff's LVS refuses an isolbox in the schematic. The script also counts the rings in the layout (nBuLay under the isolbox marker) against the isolbox junctions that it writes, and traces the metal from each ring's Metal1 to its label. It stops when the counts differ or when a ring is on any net but iso. LVS cannot make the second check, because a ring carries no device: with every ring tied to VSS and the iso track left open, signoff's LVS still matched.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ The figures below come from runs of the leaf drawn from the conveyor files of th
      - 387
      - 411
 
-signoff's DRC gives no error and its LVS matches 194 devices and 18 ports. The kit's KLayout LVS on the CDL form, with the isolbox junctions added (``make layout-lvs``), matches as well, with the five isolbox diodes extracted at the drawn areas. The planted fault ``tests/faults/cap_unit_on_n2.patch`` taps one C1 unit from the n2 track and is caught by signoff's LVS.
+signoff's DRC gives no error and its LVS matches 194 devices and 18 ports. The kit's KLayout LVS on the CDL form, with the isolbox junctions added (``make layout-lvs``), matches as well, with the five isolbox diodes extracted at the drawn areas. Two layout faults are planted. ``tests/faults/cap_unit_on_n2.patch`` taps one C1 unit from the n2 track and is caught by signoff's LVS. ``tests/faults/rings_on_vss.patch`` ties every isolation ring to VSS and is caught by the layout script's trace of the rings. ``signoff run signoff/ganta_core.toml`` passes as a whole (DRC, LVS, extraction, core_q at the four corners and both faults).
 
 The capacitance on n1 is 7.7 % of C1 at tt, against the 3.5 % that the design review allows. The wiring of the leaf carries 162 fF of it, and the devices and wells of the three conveyor terminals on n1 carry the rest. Going from seg 0 to seg 1 takes 30 fF off n1 and adds 12 fF to n2, which moves f0 by about 0.23 % against the 0.2 % allowed.
 
@@ -180,7 +180,7 @@ Running
    * - ``make layout-plot``
      - redraws ``doc/layout.png``
    * - ``signoff run signoff/ganta_core.toml``
-     - DRC, LVS, extraction, core_q at every corner and the planted fault
+     - DRC, LVS, extraction, core_q at every corner and the planted faults
 
 ``CELLS=FOLDER`` (make) and ``-D cells=FOLDER`` (signoff) read the cell files from another folder.
 
