@@ -80,26 +80,26 @@ wrdata response.dat i(vmlp) i(vmbp)
     f0, q = measure.fit_biquad(freq, lp, bp)[:2]
     figures = {"q": q, "f0_mhz": f0 / 1e6}
 
-    # n1 and n2 held by large coupling capacitors, so that each node's own admittance is read with the
-    # loop open and its operating point unchanged; the imaginary part at 5 mhz gives the capacitance
+    # a test current into one node while the other is held through 1 f, so that the loop is open and the
+    # operating point unchanged; driving the node itself through 1 f leaves too few digits in its current
     core = netlist(without_caps=True)
     for seg in (0, 1):
         for node, other in (("n1", "n2"), ("n2", "n1")):
             name = f"{node}_seg{seg}"
             body = circuit(seg) + f"""
 rin vcm vin 500 noisy=0
-vp{node} p{node} 0 dc 0 ac 1
-cp{node} p{node} {node} 1
+ip{node} 0 {node} dc 0 ac 1
 vp{other} p{other} 0 dc 0
 cp{other} p{other} {other} 1
 .control
 ac lin 1 {F_PROBE} {F_PROBE}
-wrdata {name}.dat i(vp{node})
+wrdata {name}.dat v({node})
 .endc
 """
             deck(name, body, core)
-            _, (current,) = measure.read_complex(env["dir"] / f"{name}.dat", 1)
-            figures[f"c_{name}_ff"] = float(-np.imag(current[0]) / (2 * np.pi * F_PROBE) * 1e15)
+            _, (voltage,) = measure.read_complex(env["dir"] / f"{name}.dat", 1)
+            admittance = 1 / voltage[0]
+            figures[f"c_{name}_ff"] = float(np.imag(admittance) / (2 * np.pi * F_PROBE) * 1e15)
     bench.figures(figures)
 
 

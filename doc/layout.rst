@@ -57,27 +57,27 @@ The script writes ``layout/biquad_core_wells.sp``, a subcircuit with one isolbox
      - Holds
    * - isolbox
      - VIN
-     - 9.16 by 6.9
+     - 8.76 by 6.9
      - cc1 M1a, M1b
    * - isolbox
      - n1
-     - 21.42 by 6.9
+     - 20.62 by 6.9
      - cc1 M2a, M2b, cc3 M1a, M1b
    * - isolbox
      - x3, n2, x2
-     - 9.16 by 6.9 each
+     - 8.76 by 6.9 each
      - cc3 M2, cc2 M1, cc2 M2
    * - ddnwpsub
      - VIN
-     - 10.02 by 7.5
+     - 9.26 by 7.14
      - cc1 M3a, M3b
    * - ddnwpsub
      - n1
-     - 23.44 by 7.5
+     - 22.28 by 7.14
      - cc1 M4a, M4b, cc3 M3a, M3b
    * - ddnwpsub
      - x3, n2, x2
-     - 10.02 by 7.5 each
+     - 9.26 by 7.14 each
      - cc3 M4, cc2 M3, cc2 M4
 
 Rule figures of the script
@@ -93,7 +93,7 @@ The script measures two of the kit's rules itself, through ``layout/rules.py``, 
      - Drawn
    * - LU.b, N+ to a substrate or well tie
      - at most 20 um
-     - 16.53 um
+     - 15.93 um
    * - Metal1 wider than 0.3 um, run above 1 um
      - 0.22 um
      - no wide line with a run above 1 um (only 0.4 um ring pads)
@@ -102,7 +102,7 @@ The script measures two of the kit's rules itself, through ``layout/rules.py``, 
      - no line this wide
    * - Metal4 wider than 0.39 um, run above 1 um
      - 0.24 um
-     - 0.88 um
+     - 0.77 um
    * - Metal5 wider than 0.39 um, run above 1 um
      - 0.24 um
      - 1.40 um

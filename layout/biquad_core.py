@@ -54,7 +54,7 @@ LAYERS = {
 
 PITCH = 0.6
 TRUNK_PITCH = 1.2
-PART_SPACE = 0.9
+PART_SPACE = 0.7
 WELL_GAP = 2.0
 MARGIN = {"vdda": 0.62, "nwell": 0.8, "iso": 1.75, "sub": 0.3}
 SIDE = {"vdda": 1.0, "nwell": 2.0, "iso": 2.8, "sub": 1.0}
@@ -338,7 +338,7 @@ def source_wells(top, placed):
     junctions, rings = [], []
     for kind, net, area in sorted(groups, key=lambda group: (group[0], group[2].left)):
         if kind == "nwell":
-            well = area.enlarged(0.8, 0.8)
+            well = area.enlarged(0.62, 0.62)
             box(top, "NWell", well.left, well.bottom, well.right, well.top)
             junctions.append(("ddnwpsub", net, well.width(), well.height()))
         else:
