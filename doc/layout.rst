@@ -116,7 +116,7 @@ The script measures two of the kit's rules itself, through ``layout/rules.py``, 
 Results
 -------
 
-The sign-off configuration is ``signoff/ganta_core.toml`` (kind analog). It lists cc1, cc2, cc3 and cc_core as cells without layout, so that their subcircuits reach the leaf's schematic, and holds the row core_q. Its core bench (``benches/core_q.py``) simulates the extracted leaf with the drawn junctions, both ground buffers, the reference and bias_dac at seg 0 and code 64 from IREF, VIN through 500 ohm and the next stage's load on every output. Q comes from a two-pole fit of LP and BP from 1 MHz to 10 MHz. The capacitance on n1 and n2 besides C1 and C2 is read at 5 MHz, with the cap_cmim units taken out of the netlist and both nodes held by large coupling capacitors, so that it also carries the conveyors' own reactive part.
+The sign-off configuration is ``signoff/ganta_core.toml`` (kind analog). It lists cc1, cc2, cc3 and cc_core as cells without layout, so that their subcircuits reach the leaf's schematic, and holds the row core_q. Its core bench (``benches/core_q.py``) simulates the extracted leaf with the drawn junctions, both ground buffers, the reference and bias_dac at seg 0 and code 64 from IREF, VIN through 500 ohm and the next stage's load on every output. Q comes from a two-pole fit of LP and BP from 1 MHz to 10 MHz. The capacitance on n1 and n2 besides C1 and C2 is read at 5 MHz from an AC test current into one node, with the other node held through 1 F and the cap_cmim units taken out of the netlist. The loop is then open and the operating point unchanged, and the figure also carries the conveyors' own reactive part.
 
 The figures below come from runs of the leaf drawn from the conveyor files of the current topology (cc_core with the 32 um input diode).
 
@@ -132,36 +132,36 @@ The figures below come from runs of the leaf drawn from the conveyor files of th
      - n2, seg 1 (fF)
    * - tt
      - 0.710
-     - 3.91
-     - 429
-     - 402
+     - 3.92
+     - 424
      - 399
-     - 414
+     - 394
+     - 411
    * - ss_hot
      - 0.681
      - 3.00
-     - 439
-     - 407
-     - 409
-     - 416
+     - 433
+     - 404
+     - 403
+     - 413
    * - ss_cold
      - 0.697
      - 3.98
-     - 429
-     - 402
+     - 423
      - 399
-     - 414
-   * - ff_cold
-     - 0.729
-     - 5.20
-     - 418
-     - 397
-     - 387
+     - 393
      - 411
+   * - ff_cold
+     - 0.728
+     - 5.21
+     - 413
+     - 395
+     - 382
+     - 409
 
 signoff's DRC gives no error and its LVS matches 194 devices and 18 ports. The kit's KLayout LVS on the CDL form, with the isolbox junctions added (``make layout-lvs``), matches as well, with the five isolbox diodes extracted at the drawn areas. Two layout faults are planted. ``tests/faults/cap_unit_on_n2.patch`` taps one C1 unit from the n2 track and is caught by signoff's LVS. ``tests/faults/rings_on_vss.patch`` ties every isolation ring to VSS and is caught by the layout script's trace of the rings. ``signoff run signoff/ganta_core.toml`` passes as a whole (DRC, LVS, extraction, core_q at the four corners and both faults).
 
-The capacitance on n1 is 7.7 % of C1 at tt, against the 3.5 % that the design review allows. The wiring of the leaf carries 162 fF of it, and the devices and wells of the three conveyor terminals on n1 carry the rest. Going from seg 0 to seg 1 takes 30 fF off n1 and adds 12 fF to n2, which moves f0 by about 0.23 % against the 0.2 % allowed.
+The capacitance on n1 is 7.6 % of C1 at tt, against the 3.5 % that the design review allows. The wiring of the leaf carries 161 fF of it, and the devices and wells of the three conveyor terminals on n1 carry the rest. Going from seg 0 to seg 1 takes 30 fF off n1 and adds 12 fF to n2, which moves f0 by about 0.22 % against the 0.2 % allowed.
 
 Running
 -------
