@@ -9,4 +9,4 @@ Magic's netlist then showed n1 coupled to LP, n2 and the bias nets by 10 to 30 f
 
 A cc_core drawn narrower, with eight rows instead of six so that M1 and M2 sat 12 um apart instead of 29 um, read 530 fF on n1 and 490 fF on n2. Its trunks ran closer together and coupled n1 to ib1 and to cc3's nb by about 20 fF each, so the six-row core was kept.
 
-These figures predate a later change of cc_core's input diode. With it, and with wells drawn 0.62 um around their devices, the bench reads 424 fF on n1 and 399 fF on n2 at tt, seg 0. They are still above the 3.5 % of C1 that the review allows on n1, because of the devices and wells of three conveyor terminals. That share is set by the conveyors' sizes, not by the drawing.
+These figures predate a later change of cc_core's input diode. With it, and with n-wells drawn 0.62 um around their devices, the bench reads 424 fF on n1 and 399 fF on n2 at tt, seg 0. They are still above the 3.5 % of C1 that the review allows on n1, because of the devices and wells of three conveyor terminals. That share is set by the conveyors' sizes, not by the drawing.
