@@ -11,8 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad_core", "biquad", "ccr",
-         "sc_res", "comparator", "ganta"]
+CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad", "ccr", "sc_res",
+         "comparator", "ganta"]
+LEAF = "biquad_core"
+WELLS = ROOT / "layout/biquad_core_wells.sp"
 COSIM = ROOT / "build/rtl/sar_cal_cosim.vvp"
 
 PERIOD = 100e-9
@@ -45,10 +47,29 @@ def corner():
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def cells():
-    lines = []
+def leaf_netlist():
+    """The drawn leaf as signoff gives it to a bench that names it in cell."""
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not netlist or not Path(netlist).is_file():
+        raise BenchError(f"SIGNOFF_NETLIST is not set or missing: name {LEAF} in the bench's cell")
+    return Path(netlist)
+
+
+def cells(schematic=False):
+    """Includes of every cell. The drawn leaf comes from signoff's netlist (extracted once its layout
+    exists), or from its schematic for figures that probe a device inside it."""
+    leaf = ROOT / "cells" / f"{LEAF}.sp" if schematic else leaf_netlist()
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", leaf.read_text(), re.M | re.I)}
+    if LEAF not in defined:
+        raise BenchError(f"{leaf} does not define {LEAF}")
+    if not WELLS.is_file():
+        raise BenchError(f"{WELLS} is missing: run make layout")
+
+    lines = [f'.include "{leaf}"', f'.include "{WELLS}"']
     for name in CELLS:
         path = ROOT / "cells" / f"{name}.sp"
+        if name in defined:
+            continue
         if not path.is_file():
             raise BenchError(f"cell {name} is missing: {path}")
         lines.append(f'.include "{path}"')
@@ -116,13 +137,13 @@ cdone done 0 5f
     return text
 
 
-def run(name, body, where=None):
+def run(name, body, where=None, schematic=False):
     """Runs one deck in ngspice and returns its log; any ngspice error is fatal."""
     env = corner()
     where = where or env["dir"]
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
-    deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{cells()}\n{body}\n.end\n")
+    deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{cells(schematic)}\n{body}\n.end\n")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where)
     text = log.read_text()

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -387,3 +388,15 @@ def phase_margin(freq, loop):
             f"|loop| never falls through 1 (from {magnitude[0]:.3g} to {magnitude[-1]:.3g})")
     _, margin = worst([crossing.margin for crossing in crossings], higher_is_worse=False)
     return margin
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 2.15e-18, 0.5p or 1.2meg; anything else is an error."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)

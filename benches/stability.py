@@ -1,31 +1,61 @@
+import re
+
 import ganta_bench as bench
 import measure
 
-# each ground buffer with its real load, the loop opened at its sense gate
-LOOPS = {
-    "cc2": "xcc2 vcm x2 ib2 sega gb2 n1o lpo hpo vdda 0 cc2\n",
-    "cc3": "xcc3 vcm x3 ib3 sega gb3 n2o bpo vdda 0 cc3\n",
-    "ccr": "xccr vcmd xr ibr sega gbr s vdda 0 ccr\nxsc s xr clk ph_en hold strobe vdda vddd 0 sc_res\n"
-           "xcmp s vcmd hold strobe cmp vdda vddd 0 comparator\ncdone cmp 0 5f\nvclk clk 0 0\nvph ph_en 0 0\n",
-}
-X = {"cc2": ("x2", "gb2"), "cc3": ("x3", "gb3"), "ccr": ("xr", "gbr")}
-LOADS = ["n1o", "lpo", "hpo", "n2o", "bpo"]
+# each ground buffer's loop, opened at its sense gate with the rest of its cell as it is drawn or written
+LOOPS = {"cc2": ("biquad", "xg2", "x2"), "cc3": ("biquad", "xg3", "x3"), "ccr": ("ganta", "xgr", "xr")}
+KEEP = {"biquad": None, "ganta": ("xccr", "xgr", "xsc", "xcmp")}
+
+# top-level nodes of the two cells' ports; the others keep their own names
+NODES = {"VIN": "vin", "VCM": "vcm", "VCMD": "vcmd", "LP": "lp", "BP": "bp", "HP": "hp", "NOTCH": "notch",
+         "seg": "sega", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0", "CLK": "clk", "ph_en": "ph_en", "cmp": "cmp"}
 
 # the ends of both seg ranges bound the bias that the search can choose
 BIASES = [(0, 0), (0, 127), (1, 0), (1, 127)]
 
 
+def opened(cell):
+    """The instances of a cell at the top level, with each ground buffer's sense input on its own node."""
+    text = (bench.ROOT / "cells" / f"{cell}.sp").read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise bench.BenchError(f"cells/{cell}.sp has no subcircuit {cell}")
+    lines, found = [], set()
+    for line in body.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        name = words[0].lower()
+        if KEEP[cell] and name not in KEEP[cell]:
+            continue
+        plain = [k for k, word in enumerate(words) if "=" not in word]
+        nodes = [NODES.get(words[k], words[k].lower()) for k in plain[1:-1]]
+        extra = ""
+        for loop, (owner, buffer, x) in LOOPS.items():
+            if owner == cell and name == buffer:
+                # gbuf in fb out ibias: the sense gate goes to its own node, driven from x through vinj
+                nodes[1] = f"fb{loop}"
+                extra = f"vinj{loop} fb{loop} {x} dc 0 ac 1\n"
+                found.add(loop)
+        params = [word for word in words[plain[-1] + 1:]]
+        lines.append(" ".join([name] + nodes + [words[plain[-1]]] + params) + "\n" + extra)
+    missing = [loop for loop, (owner, _, _) in LOOPS.items() if owner == cell and loop not in found]
+    if missing:
+        raise bench.BenchError(f"cells/{cell}.sp has no ground buffer for {', '.join(missing)}")
+    return "".join(lines)
+
+
 def stability():
     env = bench.corner()
 
-    # voltage injection at a gate: the loop is unilateral there, so -v(out)/v(fb) is the return ratio
+    # voltage injection at a gate: the loop is unilateral there, so -v(x)/v(fb) is the return ratio
     seg, code = BIASES[0]
     body = bench.held_bias(env["vdd"], env["vddd"], seg, code)
-    for name, load in LOOPS.items():
-        x, gb = X[name]
-        body += load + f"xg{name} vcm fb{name} {x} {gb} vdda 0 gbuf\nvinj{name} fb{name} {x} dc 0 ac 1\n"
-    for node in LOADS:
-        body += f"r{node} {node} halfref 1k noisy=0\n"
+    body += opened("biquad") + opened("ganta")
+    body += "vin vs vcm dc 0\nrin vs vin 500 noisy=0\nvclk clk 0 0\nvph ph_en 0 0\ncdone cmp 0 5f\n"
+    for node in bench.OUTPUTS:
+        body += f"r{node} {node} halfref 1k noisy=0\nc{node} {node} halfref 0.5p\n"
     body += ".control\n"
     for k, (seg, code) in enumerate(BIASES):
         body += f"alter vsego dc = {seg * env['vddd']}\n"

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 import ganta_bench as bench
@@ -41,7 +43,7 @@ def headroom(seg, code):
         for k, (path, model) in enumerate(inputs):
             body += f"let o{k} = @n.{path}.n{model}[vgt]\necho \"overdrive{k} = $&o{k}\"\n"
         body += ".endc\n"
-        found = bench.values(bench.run(f"headroom_{label}", body))
+        found = bench.values(bench.run(f"headroom_{label}", body, schematic=True))
         values = bench.need(found, *[f"margin{k}" for k in range(len(probes))])
         worst, margin = measure.worst(values, higher_is_worse=False)
         margins[label] = (margin, probes[worst][0])
@@ -78,6 +80,13 @@ wrdata rout.dat i(vs)
     iout, vd = bench.need(found, "iout", "vd")
     freq, (current,) = measure.read_complex(env["dir"] / "rout.dat", 1)
     return {"rout_mohm": 1 / abs(current[0]) / 1e6, "replica_rx_ohm": vd / (4 * iout)}
+
+
+def leaf_wiring():
+    """Capacitance of the drawn leaf's wiring, the sum of the extracted netlist's capacitors."""
+    text = bench.leaf_netlist().read_text()
+    values = [measure.spice_number(value) for value in re.findall(r"^\s*c\S*\s+\S+\s+\S+\s+(\S+)", text, re.M | re.I)]
+    return {"leaf_wiring_ff": sum(values) * 1e15}
 
 
 def system():
@@ -117,6 +126,7 @@ def system():
         "vd_excursion_mv": cal["vd_excursion_mv"],
         "passband_us": abs(gain) * 1e6,
     }
+    figures.update(leaf_wiring())
     figures.update(replica_rout(seg, code))
     figures.update(headroom(seg, code))
     bench.figures(figures)

@@ -460,3 +460,15 @@ def test_cycle_residual_time_falls():
     time[20] = time[18]
     with pytest.raises(ValueError, match="must not fall"):
         measure.cycle_residual(time, signal, clock, 1.65, 480e-9, 100e-9)
+
+
+@pytest.mark.parametrize("text, value", [("2.15e-18", 2.15e-18), ("0.5p", 0.5e-12), ("1.2meg", 1.2e6),
+                                         ("3f", 3e-15), ("10", 10.0), ("-4.7k", -4.7e3), (".5u", 0.5e-6)])
+def test_spice_number(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2.3", "p5", "nan"])
+def test_spice_number_garbled(text):
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        measure.spice_number(text)
