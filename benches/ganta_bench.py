@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "biquad", "ccr", "sc_res",
@@ -49,16 +50,20 @@ def corner():
 
 def leaf_netlist():
     """The drawn leaf as signoff gives it to a bench that names it in cell."""
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not netlist or not Path(netlist).is_file():
+    path = os.environ.get("SIGNOFF_NETLIST", "")
+    if not path or not Path(path).is_file():
         raise BenchError(f"SIGNOFF_NETLIST is not set or missing: name {LEAF} in the bench's cell")
-    return Path(netlist)
+    return Path(path)
 
 
 def cells(schematic=False):
     """Includes of every cell. The drawn leaf comes from signoff's netlist (extracted once its layout
     exists), or from its schematic for figures that probe a device inside it."""
-    leaf = ROOT / "cells" / f"{LEAF}.sp" if schematic else leaf_netlist()
+    leaf = ROOT / "cells" / f"{LEAF}.sp"
+    if not schematic:
+        # one instance a device, as in the schematic: the extracted fingers cost 60 % more run time
+        leaf = corner()["dir"] / f"{LEAF}_joined.spice"
+        leaf.write_text(netlist.merge_fingers(leaf_netlist().read_text()))
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", leaf.read_text(), re.M | re.I)}
     if LEAF not in defined:
         raise BenchError(f"{leaf} does not define {LEAF}")
