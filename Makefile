@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test check clean
+.PHONY: all rtl test check crossings clean
 
 # the whole circuit calibrating and filtering at tt
 all: rtl
@@ -11,15 +11,28 @@ rtl:
 	$(MAKE) -C rtl
 
 test:
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests layout/test_rules.py
 
-check: rtl test
+check: rtl test layout-lvs
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || exit 1; \
 		echo "signoff run $$config took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	done
+
+# the crossings of the specification's ranges, once and outside CI; make -j4 crossings
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs_hot ff_wcs_cold
+CROSSING_BENCHES := lshift vref comparator_ramp bias_dac_sweep stability system
+CROSSING_RUNS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -H -v -E '^(Not a sign-off|real|user|sys)' $(CROSSING_RUNS)
+
+build/crossings/%.log: rtl layout
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
+		--samples 0 --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
 
 clean:
 	rm -rf build
