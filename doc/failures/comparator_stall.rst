@@ -1,7 +1,7 @@
 Calibration transient stalled at regenerative edges
 ===================================================
 
-The system bench at ff_cold on main (8733312) stopped at 1.20701 us with "timestep too small", naming an isolation diode of cc1's input well. That is 6 ns after the clock's falling edge, when the comparator's latch decides, and a run with every node saved showed the latch regenerating at that instant. The named diode is only the first device that ngspice lists once the whole circuit diverges.
+The system bench at ff_cold on main (8733312) stopped at 1.20701 us with "timestep too small", naming an isolation diode of cc1's input well. That is 6 ns after the clock's falling edge, when the comparator's latch decides. The named diode is only the first device that ngspice lists once the whole circuit diverges.
 
 Two more stalls came up while the calibration path was reworked, each at a regenerative edge:
 
