@@ -8,7 +8,7 @@ xp2k gp vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, same density as
 xp2s gp nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit keeps xp2d on at the trough
 xn4d d4 gn VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ 6 um2 for copy matching, pole near 180 mhz
 xn4k gn vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode
-xn4s gn ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit keeps xn4d on at the trough
+xn4s gn ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit keeps xn4d on at the trough
 
 * copies carry i + ib/2 on both sides, so the offsets cancel at every output
 * their cascodes are twice the follower cascode's density, which leaves each copy about 0.1 v
@@ -19,7 +19,7 @@ xp2c p2c gp VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ copy, as xp2d
 xp2ck n2s vbp p2c VDDA sg13_hv_pmos w=48u l=0.5u ng=6 $ copy cascode
 xn2a n2s fa VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ fold input, as xn4d
 xn2ak fa vbn n2s VSS sg13_hv_nmos w=4u l=0.5u $ fold follower cascode
-xn2s fa ib VDDA VDDA sg13_hv_pmos w=14u l=2u $ quarter unit, keeps xn2a on at the trough
+xn2s fa ib VDDA VDDA sg13_hv_pmos w=20u l=2u $ quarter unit, keeps xn2a on at the trough
 
 * i4 folded up
 xn4c n4c gn VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ copy, as xn4d

@@ -9,11 +9,11 @@ xsegn segb sega VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic inverter
 * bias, one finger a quarter unit
 * the input diode has narrower fingers, so every copy carries 1.75 times the dac current and the
 * calibrated codes sit inside the dac's range at every corner
-xpb ib ib VDDA VDDA sg13_hv_pmos w=32u l=2u ng=4
-xpa g1a ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit to slice a, vdsat 0.15 v at ss_hot
-xpba g1a pga VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ second half to slice a at seg 0
-xpbb g1b pgb VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ second half to slice b at seg 1
-xpc nb ib VDDA VDDA sg13_hv_pmos w=56u l=2u ng=4 $ unit into the bottom diode
+xpb ib ib VDDA VDDA sg13_hv_pmos w=45.72u l=2u ng=4
+xpa g1a ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to slice a, vdsat 0.13 v at ss_hot
+xpba g1a pga VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ second half to slice a at seg 0
+xpbb g1b pgb VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ second half to slice b at seg 1
+xpc nb ib VDDA VDDA sg13_hv_pmos w=80u l=2u ng=4 $ unit into the bottom diode
 xnb nb nb VSS VSS sg13_hv_nmos w=20u l=2u ng=4 $ unit diode, narrow for low gm
 xna g3a nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit from slice a, vdsat 0.2 v at ss_hot
 xnba g3a nga VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ second half from slice a at seg 0
@@ -35,7 +35,7 @@ xgnf ngb segb VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ pull-down, off
 xrp vbp vbp VDDA VDDA sg13_hv_pmos w=0.3u l=0.95u $ sets the pmos mirror drains about 0.5 v below vdda
 xrps vbp nb VSS VSS sg13_hv_nmos w=5u l=2u $ quarter unit
 xrn vbn vbn VSS VSS sg13_hv_nmos w=0.3u l=1.85u $ sets the nmos mirror drains about 0.45 v above vss
-xrns vbn ib VDDA VDDA sg13_hv_pmos w=14u l=2u $ quarter unit
+xrns vbn ib VDDA VDDA sg13_hv_pmos w=20u l=2u $ quarter unit
 
 * idle slice clamps
 * the gates are tied to y rather than a rail, since a rail would forward-bias the drains into their source-tied wells
