@@ -11,10 +11,12 @@ iib1 ib1 0 0
 rib1 ib1 0 10meg
 cib1 ib1 0 1p
 
-* cc1: vin from 500 ohm, x held at vcm as n1 holds it
+* cc1: vin from 500 ohm
+* x held at vcm through the inductance that n1 shows well below f0 (c2 rx^2, 155 uh)
 vs1 vs1 vcm dc 0 ac 1 sin(0 0.2 500k 0)
 rin1 vs1 y1 500
-vx1 x1 vcm 0
+vx1 x1 xl 0
+lx1 xl vcm 155u
 xc1 y1 x1 ib1 seg notch hp1 vdda 0 cc1
 vmno notch notchl 0
 rno notchl halfref 1k

@@ -7,7 +7,7 @@ xpg gb ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to the ground buffe
 xp2d d2 gp VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ 6.2 um2 for copy matching, short enough for a pole near 180 mhz
 xp2k gp vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, same density as xrp's load
 xp2s gp nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit keeps xp2d on at the trough
-xn4d d4 gn VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ 6 um2 for copy matching, pole near 180 mhz
+xn4d d4 gn VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ 6 um2 for copy matching, pole near 180 mhz
 xn4k gn vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode
 xn4s gn ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit keeps xn4d on at the trough
 
@@ -18,12 +18,12 @@ xn4s gn ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit keeps xn4d on at t
 * i2 folded down
 xp2c p2c gp VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ copy, as xp2d
 xp2ck n2s vbp p2c VDDA sg13_hv_pmos w=48u l=0.5u ng=6 $ copy cascode
-xn2a n2s fa VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ fold input, as xn4d
+xn2a n2s fa VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ fold input, as xn4d
 xn2ak fa vbn n2s VSS sg13_hv_nmos w=4u l=0.5u $ fold follower cascode
 xn2s fa ib VDDA VDDA sg13_hv_pmos w=20u l=2u $ quarter unit, keeps xn2a on at the trough
 
 * i4 folded up
-xn4c n4c gn VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ copy, as xn4d
+xn4c n4c gn VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ copy, as xn4d
 xn4ck p4s vbn n4c VSS sg13_hv_nmos w=24u l=0.5u ng=6 $ copy cascode
 xp4a p4s fb VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ fold input, as xp2d
 xp4ak fb vbp p4s VDDA sg13_hv_pmos w=8u l=0.5u $ fold follower cascode
@@ -32,12 +32,12 @@ xp4s fb nb VSS VSS sg13_hv_nmos w=5u l=2u $ quarter unit, keeps xp4a on at the t
 * +ix into n2
 xo1p o1p fb VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ copy of the folded i4
 xo1pk n2 vbp o1p VDDA sg13_hv_pmos w=56u l=0.5u ng=7 $ copy cascode, density of the fold follower
-xo1n o1n fa VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ copy of the folded i2
+xo1n o1n fa VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ copy of the folded i2
 xo1nk n2 vbn o1n VSS sg13_hv_nmos w=28u l=0.5u ng=7 $ copy cascode
 
 * -ix to BP
 xo2p o2p gp VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ copy of i2
 xo2pk BP vbp o2p VDDA sg13_hv_pmos w=48u l=0.5u ng=6 $ copy cascode
-xo2n o2n gn VSS VSS sg13_hv_nmos w=6u l=1u ng=2 $ copy of i4
+xo2n o2n gn VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ copy of i4
 xo2nk BP vbn o2n VSS sg13_hv_nmos w=24u l=0.5u ng=6 $ copy cascode
 .ends cc3
