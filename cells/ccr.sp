@@ -1,16 +1,15 @@
 .subckt ccr Y X ib seg gb S VDDA VSS
 * replica of cc2's input stage with one quarter output, -ix/4 into S
 xcore Y X ib seg d2 d4 nb vbp vbn VDDA VSS cc_core       $ two-slice input, as cc2
-xpg gb ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit to the ground buffer, as cc2
+xpg gb ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to the ground buffer, as cc2
 
 * mirror inputs, the flipped voltage followers of cc2
-* the nmos input has four 1.5 um fingers where cc2 has two of 3 um, so one finger is an exact quarter
 xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ as cc2, one finger a quarter
 xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
 xp2s gp2 nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
-xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ same area as cc2's, one finger a quarter
+xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ as cc2, one finger a quarter
 xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
-xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=28u l=2u ng=2 $ half unit, as cc2
+xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
 
 * wells of the input slices, sized as cc2's
 xwpy Y VDDA VSS isolbox w=7u l=6.5u $ m1a, m1b
