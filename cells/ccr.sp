@@ -11,11 +11,11 @@ xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ as cc2, one finger a quarter
 xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
 xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
 
-* wells of the input slices, sized as cc2's
-xwpy Y VDDA VSS isolbox w=7u l=6.5u $ m1a, m1b
-xwny Y VSS ddnwpsub w=11u l=8u $ m3a, m3b
-xwpx X VDDA VSS isolbox w=7u l=6.5u $ m2a, m2b
-xwnx X VSS ddnwpsub w=11u l=8u $ m4a, m4b
+* wells of the input slices, drawn as cc2's in the leaf
+xwpy Y VDDA VSS isolbox l=8.76u w=6.9u $ m1a, m1b
+xwny Y VSS ddnwpsub l=9.26u w=7.14u $ m3a, m3b
+xwpx X VDDA VSS isolbox l=8.76u w=6.9u $ m2a, m2b
+xwnx X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b
 
 * quarter output, one finger of each mirror device
 * Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at d2,
