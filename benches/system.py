@@ -7,20 +7,16 @@ import measure
 
 SWING = 0.2
 
-# switches, clamps and the seg inverter of cc_core work in triode by design
-TRIODE = ("xsegi", "xsegn", "xsw1", "xst1", "xst2", "xsn1", "xsn2", "xsn3", "xcl1", "xcl3")
-IDLE = ("xm1b", "xm2b", "xm3b", "xm4b")
+# switches, clamps and the seg inverter of cc_core work in triode by design; at each seg setting the
+# other half units and the idle slice are off
+TRIODE = ("xsegi", "xsegn", "xgpa", "xgpo", "xgpb", "xgpf", "xgna", "xgno", "xgnb", "xgnf", "xcl1", "xcl3")
+IDLE = {0: ("xm1b", "xm2b", "xm3b", "xm4b", "xpbb", "xnbb"), 1: ("xpba", "xnba")}
 CONVEYORS = {"cc1": "xdut.xbq.xcore.xcc1", "cc2": "xdut.xbq.xcore.xcc2", "ccr": "xdut.xccr"}
 
 
 def active(path, seg):
     name = path.split(".")[-1]
-    if name in TRIODE:
-        return False
-    # cc1 has no ground buffer, so its buffer bias copy is parked on VDDA
-    if ".xcc1." in path and name in ("xpg1", "xpg2"):
-        return False
-    return not (seg == 0 and name in IDLE)
+    return name not in TRIODE and name not in IDLE[seg]
 
 
 def headroom(seg, code):
@@ -65,7 +61,9 @@ def replica_rout(seg, code):
     body = bench.held_bias(env["vdd"], env["vddd"], seg, code) + """
 xccr vcmd xr ibr sega gbr s vdda 0 ccr
 xgr vcm xr xr gbr vdda 0 gbuf
-vs s vcmd dc 0 ac 1
+* S held at VCMD through a buffer, so the replica's current stays out of the divider
+es sv 0 vcmd 0 1
+vs s sv dc 0 ac 1
 .control
 op
 let iout = i(vs)

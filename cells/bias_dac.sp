@@ -11,8 +11,8 @@ xls0 code0 on0 off0 VDDA VDDD VSS lshift
 xlsh half onh offh VDDA VDDD VSS lshift
 xlss seg sega segb VDDA VDDD VSS lshift
 
-* reference, 123 units of 81 nA
-xref IREF IREF VSS VSS sg13_hv_nmos w=61.5u l=16u ng=123 $ 0.5u x 16u fingers; 123 sets ff_cold and ss_hot 12 codes or more inside their ranges
+* reference, 100 units of 100 nA
+xref IREF IREF VSS VSS sg13_hv_nmos w=50u l=16u ng=100 $ 0.5u x 16u fingers; 100 keeps ff_cold and ss_hot inside their ranges with the conveyors' 1.75 bias ratio
 
 * fixed 84 units, always on the sum, for a span of 2.51 with code 0 to 127
 xu84 t84 IREF VSS VSS sg13_hv_nmos w=42u l=16u ng=84     $ unit fingers
