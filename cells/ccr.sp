@@ -4,18 +4,12 @@ xcore Y X ib seg d2 d4 nb vbp vbn VDDA VSS cc_core       $ two-slice input, as c
 xpg gb ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to the ground buffer, as cc2
 
 * mirror inputs, the flipped voltage followers of cc2
-xp2d d2 gp VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ as cc2, one finger a quarter
-xp2k gp vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
-xp2s gp nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
-xn4d d4 gn VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ as cc2, one finger a quarter
-xn4k gn vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
-xn4s gn ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
-
-* quarter output, built as cc2's output copies so that their errors cancel in f0
-xop po gp VDDA VDDA sg13_hv_pmos w=1.925u l=0.8u $ one finger of xp2d
-xopk S vbp po VDDA sg13_hv_pmos w=12u l=0.5u ng=2 $ cascode at the copies' density
-xon no gn VSS VSS sg13_hv_nmos w=1.5u l=1u $ one finger of xn4d
-xonk S vbn no VSS sg13_hv_nmos w=6u l=0.5u $ cascode at the copies' density
+xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ as cc2, one finger a quarter
+xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
+xp2s gp2 nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
+xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ as cc2, one finger a quarter
+xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
+xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
 
 * wells of the input slices, drawn as cc2's in the leaf
 xwpy Y VDDA VSS isolbox l=8.76u w=6.9u $ m1a, m1b
@@ -23,11 +17,48 @@ xwny Y VSS ddnwpsub l=9.26u w=7.14u $ m3a, m3b
 xwpx X VDDA VSS isolbox l=8.76u w=6.9u $ m2a, m2b
 xwnx X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b
 
+* quarter output, one finger of each mirror device
+* Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at d2,
+* no at d4). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
+* the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
+* at a vds of only 0.11 V.
+xop po gp2 VDDA VDDA sg13_hv_pmos w=1.925u l=0.8u ng=1   $ one finger of xp2d, a quarter
+xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
+xon no gn4 VSS VSS sg13_hv_nmos w=1.5u l=1u ng=1         $ one finger of xn4d, a quarter
+xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
+
+* amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
+* copy runs in triode and 1 mV of vds error is 1 % of its current
+xat at vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ tail, copy of the vbn diode
+xap1 ap po at VSS sg13_hv_nmos w=8u l=2u ng=2            $ diode side, large area for offset
+xap2 ay d2 at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
+xal1 ap ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
+xal2 ay ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
+xag gp ay VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1          $ gain stage, twice xal1 for no systematic offset
+xal3 gp vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1          $ load of the gain stage, copy of the vbn diode
+xcp gp ay cap_cmim w=10u l=10u                           $ 0.15 pf miller capacitor of the regulation loop
+
+* amplifier of the nmos cascode, pmos pair, inputs near VSS
+* xn4d runs saturated, so no needs no vds copy under its loads; the pair's offset moves its current little
+xbt bt vbp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1         $ tail, copy of the vbp diode
+xbn1 bn d4 bt VDDA sg13_hv_pmos w=8u l=2u ng=2          $ diode side, large area for offset
+xbn2 gn no bt VDDA sg13_hv_pmos w=8u l=2u ng=2           $ output side, matches xbn1
+xbl1 bn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ mirror load, long for gain
+xbl2 gn bn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ matches xbl1
+xcn gn VSS cap_cmim w=10u l=10u                          $ 0.15 pf dominant pole of the regulation loop
+
 * estimated wire loads
 cw1 d2 VSS 3f
 cw2 d4 VSS 3f
-cw3 gp VSS 2f
-cw4 gn VSS 2f
+cw3 gp2 VSS 2f
+cw4 gn4 VSS 2f
 cw5 po VSS 2f
 cw6 no VSS 2f
+cw7 gp VSS 2f
+cw8 gn VSS 2f
+cw9 ap VSS 1f
+cw10 ay VSS 1f
+cw11 at VSS 1f
+cw12 bt VSS 1f
+cw13 bn VSS 1f
 .ends ccr
