@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan raised three more cases. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
+The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - Calibration pins gm, so the input overdrive grows about 2.7 times from ff_cold to ss_hot. One input width cannot keep every device saturated at ss_hot, 3.0 V, and keep the input linear at ff_cold.
      - high
      - M1 to M4 of every conveyor and of the replica are two equal slices (cc_core). seg moves half of the bias to the second slice and releases its gates, so the overdrive at a given gm halves.
-     - headroom bench (least vds - vdsat of cc1, cc2 and ccr at VIN = VCM +- 0.2 V, row headroom); thd row
+     - system bench (least vds - vdsat of cc1, cc2 and ccr at VIN = VCM +- 0.2 V, schematic core, row headroom); thd row
    * - R2
      - Body effect of the hv NMOS (about 0.32 V with the source at 1.5 V) closes no stack at 3.0 V.
      - high
-     - M1 and M2 sit in isolated p-wells tied to their sources, M3 and M4 in n-wells tied to theirs. The junctions are in the netlist as the kit's isolbox and ddnwpsub with estimated drawn sizes.
-     - one isolated hv NMOS drawn and passed through signoff extract, recorded in the note on the isolated NMOS; headroom bench
+     - M1 and M2 sit in isolated p-wells tied to their sources, M3 and M4 in n-wells tied to theirs. The junctions are in the netlist as the kit's isolbox and ddnwpsub, at the drawn sizes for the core.
+     - one isolated hv NMOS drawn and passed through signoff extract, recorded in the note on the isolated NMOS; the drawn core's junctions (R18); system bench
    * - R3
      - Csw dumping the calibration current into the VCM divider lifts VCM by 0.16 to 0.20 V during calibration only.
      - high
@@ -40,13 +40,13 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R6
      - f0 graded at the LP -3 dB corner moves one for one with Q.
      - medium
-     - f0 and Q come from one two-pole fit of the LP and BP responses, 1 to 10 MHz. The excess phase is cancelled by a lead resistor in series with C2, so C2/C1 stays at 2 (the plan set C2/C1 near 2.27 instead).
+     - f0 and Q come from one two-pole fit of the LP and BP responses, 1 to 10 MHz. The excess phase was first cancelled by a lead resistor in series with C2, which R24 removed; C2/C1 = 2.4 now takes it up.
      - tests of the fit in tests/test_measure.py (Q 0.6, 0.707, 0.8); q row
    * - R7
      - A replica output resistance of 1 Mohm sets Rx 2.2 % low.
      - medium
      - The replica's quarter output is cascoded on both sides.
-     - replica bench (row replica_rout)
+     - system bench (row replica_rout)
    * - R8
      - The level shifters were sized at a supply pair that no corner covers.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - cc2 carries the whole input across X and Y too.
      - medium
      - Same two-slice input as cc1.
-     - headroom bench
+     - system bench (row headroom)
    * - C1
      - Deciding seg at the reset code 64 sends a part that needs 1.81 units to seg 1, where even code 0 acts as 2.00, so f0 ends 5 % high.
      - high
@@ -70,10 +70,85 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - C2
      - The well junctions on n1 and n2 (eight wells on n1, four on n2) are in no netlist, so f0 is low on silicon and calibration cannot see it.
      - high
-     - The well junctions are explicit devices in cc_core and gbuf, and C1 and C2 were sized with them in the simulated netlist.
-     - f0 and q rows on the schematic; the extracted core is the next issue's
+     - The well junctions are explicit devices one level above the drawn core, at its drawn sizes, and in gbuf and ccr. Csw is sized with the extracted node capacitance.
+     - f0 and q rows on the extracted core; core bench
    * - C3
      - Precharging S to VCMD drives the replica's 6.7 uA into the divider during reset and disturbs the first decisions.
      - high
      - While ph_en is low, in reset and after DONE, sc_res ties S to the replica's X, which its ground buffer can sink. sar_cal raises ph_en at the first clock edge after reset.
      - system bench at every corner (vcm_step_mv, f0 row)
+   * - R11
+     - The replica's X was kicked by 90 mV at tt and 140 mV at ff_cold at each phase edge, so its current was not steady over the cycle.
+     - high
+     - Equal NMOS and PMOS switch widths in sc_res, small complementary track-and-hold switches, the comparator's 4.4 pF dummy removed, an estimated wire load on every internal node. Between edges X stays within 0.2 mV of its mean. The hold edge itself still moves X by about 3 mV (note on the replica's kick).
+     - system bench prints vd_excursion_mv and vd_residual_mv (row replica_residual, pending)
+   * - R12
+     - Csw had been trimmed at tt to hide R11 and the held-value mismatch.
+     - high
+     - The comparator holds top, the plate that carries Csw's charge (note on the sampled node). Csw is the balance equation's value with the extracted node capacitance of n1 and n2 named beside it.
+     - f0 row at every corner (pending, note on f0 after calibration); the crossings
+   * - R13
+     - ff_cold railed at code 1.
+     - medium
+     - The DAC reference diode sets the unit so that every corner and crossing ends at least 10 codes from either end of its seg range, with the conveyors' 1.75 bias ratio (notes on the DAC range and the bias range).
+     - row code_margin at every corner; the crossings
+   * - R14, R27
+     - THD came from cc1's input cell, mostly HD2 from an N and P imbalance, and the mirrors clipped at the peak.
+     - high
+     - Flipped-follower mirror inputs keep M2 and M4 at their drain voltage at the peak; P/N width ratios of 4.5 (slice a) and 3.4 (slice b) cancel HD2; cascode bias from diodes at four times the mirror density.
+     - thd row; cc1_thd bench (HD2, HD3 of cc1 alone at every corner); headroom row; system bench prints M2's and M4's overdrive
+   * - R15
+     - Noise was 1.5 times its limit, 40 % of it 1/f from short NMOS mirrors.
+     - high
+     - Longer and larger mirror devices, C1 and C2 raised to 5 and 12 units of 1.11 pF.
+     - noise row
+   * - R16, R23
+     - CI took three times its aim.
+     - high
+     - One calibration for each bench that needs the logic, halted soon after DONE; headroom and replica figures from the system bench; stability in AC alone at codes 0 and 127 of both seg settings; one THD period after about 1 us; the extracted leaf's fingers joined into one instance a device.
+     - CI log, which prints the minutes of each signoff run and each bench's time
+   * - R17
+     - A 'tool:' row claimed more than was seen.
+     - low
+     - The cell_list row says what was seen.
+     - signoff/pending
+   * - R18
+     - signoff's LVS refuses an isolbox.
+     - high
+     - The leaf holds the MOS devices with their bulk nets; the junctions sit one level above at the drawn areas, written by the layout script. make layout-lvs runs the kit's KLayout LVS on the CDL form with the junctions as the stand-in.
+     - ganta_core configuration; make layout-lvs in make check; the well_extraction row in signoff/pending
+   * - R19
+     - A 10 mV bound on X does not bound f0; what enters is mean(Vd) - Vd(hold).
+     - high
+     - The system bench prints that difference over the last decision's cycle, bounded at 0.4 mV by a row of the project's own.
+     - row replica_residual (pending)
+   * - R20
+     - Wells and gates on n1 reached 7 to 9 % of C1 and did not follow the cap_cmim corner.
+     - medium
+     - Devices whose sources share a node share one well (on n1, cc1's M2 slices and cc3's M1 slices). The extracted leaf still carries 394 fF on n1 besides C1 (7.1 %), the seg step is 0.21 to 0.26 % of f0.
+     - core bench prints the capacitance on n1 and n2 without C1 and C2 at seg 0 and 1; see signoff/pending
+   * - R21
+     - The extracted core did not reach the whole-circuit benches.
+     - high
+     - Every whole-circuit bench names the leaf in cell and includes its extracted netlist; device figures come from the schematic core and say so; stability opens each loop on the cells as written, around the extracted leaf.
+     - system bench prints leaf_wiring_ff; signoff run of ganta.toml
+   * - R22
+     - Nothing proved how the isolation rings are tied.
+     - high
+     - The rings come out on the port iso, tied to VDDA one level up. LVS alone still matched a layout with every ring on VSS, because a ring carries no device, so the layout script traces each ring's metal to the iso label and stops otherwise.
+     - the two planted layout faults in ganta_core.toml (a C1 unit on n2, caught by lvs; rings on VSS, caught by the script)
+   * - R24
+     - The lead resistor on C2 put a zero into LP.
+     - medium
+     - The resistor is gone; C2/C1 = 2.4 takes up the loop's excess phase. LP reaches -27.5 dB at 30 MHz at tt against -31.1 dB for the two-pole response, because VCM follows VIN's input current at 30 MHz (note on the LP stopband).
+     - system bench prints lp_30mhz_db against lp_30mhz_ideal_db
+   * - R25
+     - f0 over mismatch spread twice its budget.
+     - high
+     - Mirror areas are not yet resized for the mismatch budget.
+     - f0_mismatch row (pending)
+   * - R26
+     - A stalled mismatch sample passed its time limit in CI.
+     - high
+     - Estimated wire loads on every internal node of the calibration path and an always-on latch input stage, so the latch regenerates within a few ns of the strobe (note on the stalls at regenerative edges). The clock level shifter's flip is still open there.
+     - f0_mismatch row; CI log with each bench's time

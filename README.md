@@ -6,56 +6,61 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ```
           VIN ──► ┌────────────────────── biquad ───────────────────────┐ ──► LP  BP  HP  NOTCH
-                  │ cc1   cc2+gbuf   cc3+gbuf    C1    C2 with its lead R │     (current outputs)
+                  │ biquad_core (drawn): cc1 cc2 cc3 C1 C2   gbuf x2, x3  │     (current outputs)
                   └──────────────▲──────────────────────────────────────┘
                                  │ ib1 ib2 ib3, sega
  IREF ──► bias_dac (7 bit, half unit, level shifters) ──► ibr, sega ──► ccr+gbuf ──► S
             ▲ code[6:0] half seg                            ▲ VCMD      X ◄─ Csw, Cavg │
             │                                    vref: VCM, VCMD                 sc_res
-        sar_cal (SystemVerilog, 1.2 V) ◄── comparator (held S against held VCMD)
+        sar_cal (SystemVerilog, 1.2 V) ◄── comparator (held top against held VCMD)
             ▲ CLK RST_N                     ▲ hold, strobe ◄── sc_res phases ◄── CLK, ph_en
 ```
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and sar_cal acting through d_cosim, in one run of `signoff run signoff/ganta.toml` on the tree of commit cca7079. Later commits changed comments, documents and a retry of a stalled transient with trapezoidal integration, and no circuit. The bench and corner of each figure are given. signoff/pending lists every row that is not met, with its reason.
+Each figure below comes from `signoff sim signoff/ganta.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the tree of commit 1a67876 (core_q from `signoff sim signoff/ganta_core.toml core` on the same tree). The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 4.85 to 5.15 | 5.023 | 4.927 | 5.129 | 4.687 (missed) | system |
-| Q | 0.636 to 0.778 | 0.711 | 0.711 | 0.679 | 0.769 | system |
-| response error (%) | 15 | 11.5 | 14.6 | 10.8 | 21.1 (missed) | system |
-| calibration (cycles) | 64 | 57 | 58 | 57 | 57 | system |
-| seg, code chosen | | 0, 93 | 1, 76 | 0, 88 | 0, 1 | system |
-| f0 before calibration (MHz), not bound | | 4.59 | 3.46 | 4.77 | 6.33 | system |
-| power (mW) | 6 | 3.56 | | | | system |
-| LP THD, 200 mV at 500 kHz (%) | 1 | 1.26 (missed) | 1.21 (missed) | 2.43 (missed) | 3.84 (missed) | thd |
-| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 177.9 (missed) | | | | noise |
-| least ground-buffer phase margin (deg) | 45 | 51.7 | 61.6 | 53.0 | 55.1 | stability |
-| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | -192 (missed) | -320 (missed) | -212 (missed) | -300 (missed) | headroom |
-| replica output resistance (Mohm) | 12 | 7.5 (missed) | | | 5.4 (missed) | replica |
-| DAC span, code 127 over code 0 | 2.5 | 2.505 | 2.502 | | | bias_dac_sweep |
+| f0 after calibration (MHz) | 4.85 to 5.15 | 4.786 (missed) | 4.870 | 4.797 (missed) | 5.003 | system, extracted core |
+| Q | 0.636 to 0.778 | 0.738 | 0.710 | 0.726 | 0.712 | system, extracted core |
+| response error (%) | 15 | 19.4 (missed) | 15.4 (missed) | 17.4 (missed) | 12.2 | system, extracted core |
+| calibration (cycles) | 64 | 57 | 58 | 58 | 57 | system |
+| seg, code chosen (codes from the nearer end) | at least 10 | 1, 35 (35) | 1, 116 (11) | 1, 32 (32) | 0, 48 (48) | system |
+| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 2.42 (missed) | 1.23 (missed) | 0.17 | 0.11 | system |
+| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.5 | -27.5 | -27.8 | -27.1 | system, extracted core |
+| power (mW) | 6 | 4.76 | 6.76 | 4.10 | 5.83 | system |
+| LP THD, 200 mV at 500 kHz (%) | 1 | 0.41 | 0.76 | 0.54 | 0.10 | thd, extracted core |
+| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 117.3 | | | | noise, extracted core |
+| least ground-buffer phase margin (deg) | 45 | 49.7 | 51.9 | 50.0 | 49.1 | stability, extracted core |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 89.9 | -230.8 (missed) | 28.9 | 96.4 | system, schematic core |
+| replica output resistance (Mohm) | 12 | 3816 | 946 | 3606 | 2380 | system |
+| core q at a fixed bias | 0.636 to 0.778 | 0.697 | | | | core, extracted leaf |
+| cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The 16-sample mismatch run at tt gave f0 from 4.71 to 5.17 MHz in the 14 samples that finished in that run. Samples 1 and 7 stalled in gear integration. Run again with the trapezoidal retry that the bench now has, they gave 4.869 and 5.022 MHz (same seeds, same tree, run by hand through benches/system.py).
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 2.4 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 was not made on this circuit outside CI. The runs at the crossings of the ranges are in doc/crossings.rst.
 
 
 ## Blocks
 
 | cell | function |
 |---|---|
-| cc_core | two-slice class-AB translinear input (M1 to M4), seg steering, cascode bias, well junctions |
-| cc1, cc2, cc3 | biquad conveyors: cc_core with cascoded output mirrors |
-| ccr | replica of cc2's input, one cascoded quarter output into S |
+| cc_core | two-slice class-AB translinear input (M1 to M4), seg switched on the gates of the second half units, cascode bias; its copies carry 1.75 times the DAC current |
+| cc1, cc2, cc3 | biquad conveyors: cc_core with flipped-follower mirror inputs and cascoded copies |
+| biquad_core | the drawn leaf: cc1 to cc3, C1 (5 units of 1.11 pF) and C2 (12 units), with x2, x3 and the isolation rings (iso) as ports |
+| biquad | biquad_core, two gbuf, and the junctions of the core's source-tied wells at their drawn sizes |
+| ccr | replica of cc2's input stage and mirror inputs, one regulated-cascode quarter output into S, its well junctions |
 | gbuf | ground buffer for X: error amplifier around a class-AB follower, with a sense input |
-| biquad | cc1 to cc3, two gbuf, C1, C2 and the lead resistor in series with C2 |
-| bias_dac | (84 + code + half/2) units of 0.1 uA from IREF, four cascoded copies, level shifters |
+| bias_dac | (84 + code + half/2) units of IREF/100, four cascoded copies, level shifters |
 | lshift | 1.2 V to VDDA level shifter |
 | vref | VCM = VDDA/2 and VCMD = VCM + VDDA/22 from one rppd divider, cap_cmim filtered |
 | sc_res | Csw and Cavg, non-overlapping phases, hold and strobe, S tied to X while ph_en is low |
-| comparator | matched track-and-holds, preamp, strobed latch, output latch on VDDD |
+| comparator | complementary track-and-holds on top and VCMD, preamp, strobed latch, output latch on VDDD |
 | ganta | analog top; sar_cal (rtl/sar_cal.sv) closes the loop from cmp to code, seg, half and ph_en |
 
-Every cell is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. Benches are in benches/. The whole-circuit benches (system, thd, noise, stability, headroom, replica) run sar_cal inside the ngspice transient through d_cosim and Icarus, then measure at the seg and code that it chose. Their measurement code is benches/measure.py, tested in tests/test_measure.py.
+Every cell is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. Benches are in benches/. The whole-circuit benches (system, thd, noise) run sar_cal inside the ngspice transient through d_cosim and Icarus, then measure at the seg and code that it chose; stability is an AC run at the ends of both seg ranges. Each of them, and the stability bench, simulates the drawn leaf from its extracted netlist, with the fingers of each device joined into one instance (benches/netlist.py). Figures that probe a device inside the leaf (headroom, overdrive) come from its schematic and say so. The measurement code is benches/measure.py, tested in tests/.
+
+The leaf is written by layout/biquad_core.py (doc/layout.rst).
 
 ## Use
 
@@ -64,11 +69,13 @@ Two commands do all the set-up, from a clone on a machine with the EDA tools, th
 | command | what it does |
 |---|---|
 | `make` | builds sar_cal for d_cosim and runs the whole circuit at tt, calibrating and then filtering; prints f0, Q, seg, code and cal_cycles among its figures |
-| `make check` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | runs the tests, draws the core, runs the kit's KLayout LVS on it as the isolbox stand-in, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the core into build/gds/biquad_core.gds and writes layout/biquad_core_wells.sp |
+| `make crossings` | runs the block benches and the system bench once at the crossings of the specification's ranges (benches/crossings.toml) |
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at the four corners (tt, ss_hot, ss_cold, ff_cold) and over a 16-sample mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in signoff/pending, which CI prints.
 
-Python scripts use numpy and scipy. ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog and the sign-off command come with the machine's EDA image. .ci/run installs the rest and checks that each tool is there.
+Python scripts use numpy, scipy, matplotlib and the klayout module. ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog and the sign-off command come with the machine's EDA image. .ci/run installs the rest and checks that each tool is there.
 
 ## Documents
 
@@ -76,4 +83,6 @@ Python scripts use numpy and scipy. ngspice 45 with its d_cosim Icarus bridge, I
 |---|---|
 | doc/design_review.rst | the review's findings, their fixes and the benches that cover them |
 | doc/r2_isolated_nmos.rst | one isolated hv NMOS drawn and extracted |
+| doc/layout.rst | the drawn core, its wells, rings and rule figures |
+| doc/crossings.rst | the runs at the crossings of the specification's ranges |
 | doc/failures/ | a note for each design failure met so far, with its cause and fix |
