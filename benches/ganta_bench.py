@@ -31,6 +31,7 @@ TAIL = 400e-9
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+OPTRAN = re.compile(r"^\s*Note: Transient op started", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 
@@ -152,10 +153,17 @@ def run(name, body, where=None, schematic=False):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where)
     text = log.read_text()
-    found = ERROR.findall(text)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {deck} (exit {done.returncode}); see {log}")
+    check_log(text, done.returncode, deck, log)
     return text
+
+
+def check_log(text, returncode, deck, log):
+    """An ngspice error, or an operating point that only the transient op found after gmin and source
+    stepping failed, stops the bench: such a point need not be a solution of the DC equations."""
+    if returncode != 0 or ERROR.findall(text):
+        raise BenchError(f"ngspice failed in {deck} (exit {returncode}); see {log}")
+    if OPTRAN.search(text):
+        raise BenchError(f"the operating point of {deck} was found only by the transient op; see {log}")
 
 
 def values(text):

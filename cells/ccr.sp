@@ -29,13 +29,13 @@ xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
 
 * amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
 * copy runs in triode and 1 mV of vds error is 1 % of its current
-xat at nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2           $ tail, half unit from nb; a copy of the vbn diode ran at its 0.8 v overdrive
+xat at vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ tail, copy of the vbn diode
 xap1 ap po at VSS sg13_hv_nmos w=8u l=2u ng=2            $ diode side, large area for offset
 xap2 ay d2 at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
 xal1 ap ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xal2 ay ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xag gp ay VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1          $ gain stage, twice xal1 for no systematic offset
-xal3 gp nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2          $ load of the gain stage, equal to the tail; gp sits only 0.76 v above vss
+xal3 gp vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1          $ load of the gain stage, copy of the vbn diode
 xcp gp ay cap_cmim w=10u l=10u                           $ 0.15 pf miller capacitor of the regulation loop
 
 * amplifier of the nmos cascode, pmos pair, inputs near VSS
