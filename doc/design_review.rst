@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
+The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 and R29 were found later, in the work on the corners. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - The level shifters were sized at a supply pair that no corner covers.
      - medium
      - The shifter was sized at ss, -40 C, VDDA 3.6 V, VDDD 1.08 V.
-     - lshift bench at every corner in CI (rows lshift_rise, lshift_fall); the crossing itself is the next issue's and is listed in signoff/pending
+     - lshift bench at every corner in CI (rows lshift_rise, lshift_fall); make crossings at ss_cold_high, commit f3ec811 (0.89 ns rise, 2.54 ns fall), in the runs at the crossings
    * - R9
      - Six cycles a decision leave part of the first trial step on S.
      - medium
@@ -86,12 +86,12 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - Csw had been trimmed at tt to hide R11 and the held-value mismatch.
      - high
      - The comparator holds top, the plate that carries Csw's charge (note on the sampled node). Csw is the balance equation's value with the extracted node capacitance of n1 and n2 named beside it.
-     - f0 row at every corner (pending, note on f0 after calibration); the crossings
+     - f0 row at every corner (pending, note on f0 after calibration); make crossings, commit 322d8ae (f0 misses at ff_hot_low and ss_bcs_hot, in signoff/pending)
    * - R13
      - ff_cold railed at code 1.
      - medium
      - The DAC reference diode sets the unit so that every corner and crossing ends at least 10 codes from either end of its seg range, with the conveyors' 1.75 bias ratio (notes on the DAC range and the bias range).
-     - row code_margin at every corner; the crossings
+     - row code_margin at every corner; make crossings, commit 322d8ae (at least 17 codes from either end)
    * - R14, R27
      - THD came from cc1's input cell, mostly HD2 from an N and P imbalance, and the mirrors clipped at the peak.
      - high
@@ -152,3 +152,13 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - high
      - Estimated wire loads on every internal node of the calibration path and an always-on latch input stage, so the latch regenerates within a few ns of the strobe (note on the stalls at regenerative edges). The clock level shifter's flip is still open there.
      - f0_mismatch row; CI log with each bench's time
+   * - R28
+     - Found in the headroom row at ss_hot: the tails and a load of the replica's cascode amplifiers were copies of the cascode bias diodes, which run at a large overdrive, so xbt was 231 mV short at 3.0 V.
+     - medium
+     - xbt is a half unit of the unit mirror gate ib. Moving xat and xal3 to nb as well left operating points to ngspice's transient op, so they stay copies of vbn and xal3 is 25 mV short at ss_hot (note on the replica's cascode amplifiers).
+     - system bench (row headroom, pending); stability bench at the four corners and the four crossings, commit 322d8ae
+   * - R29
+     - Found in the same work: a stability run read 88 degrees from an operating point that only ngspice's transient op had found, without a word.
+     - medium
+     - The benches that run ngspice through benches/ganta_bench.py (system, thd, noise, stability, core) stop when an operating point comes from the transient op; the deck benches run by signoff alone are not covered.
+     - tests/test_bench_log.py; each whole-circuit bench in CI

@@ -18,27 +18,27 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/ganta.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the tree of commit 1a67876 (core_q from `signoff sim signoff/ganta_core.toml core` on the same tree). The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
+Each figure below comes from `signoff sim signoff/ganta.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the tree of commit 322d8ae, where core_q comes from `signoff sim signoff/ganta_core.toml core`; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 322d8ae. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 4.85 to 5.15 | 4.786 (missed) | 4.870 | 4.797 (missed) | 5.003 | system, extracted core |
+| f0 after calibration (MHz) | 4.85 to 5.15 | 4.786 (missed) | 4.870 | 4.797 (missed) | 4.944 | system, extracted core |
 | Q | 0.636 to 0.778 | 0.738 | 0.710 | 0.726 | 0.712 | system, extracted core |
-| response error (%) | 15 | 19.4 (missed) | 15.4 (missed) | 17.4 (missed) | 12.2 | system, extracted core |
+| response error (%) | 15 | 19.4 (missed) | 15.4 (missed) | 17.4 (missed) | 13.0 | system, extracted core |
 | calibration (cycles) | 64 | 57 | 58 | 58 | 57 | system |
-| seg, code chosen (codes from the nearer end) | at least 10 | 1, 35 (35) | 1, 116 (11) | 1, 32 (32) | 0, 48 (48) | system |
-| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 2.42 (missed) | 1.23 (missed) | 0.17 | 0.11 | system |
-| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.5 | -27.5 | -27.8 | -27.1 | system, extracted core |
-| power (mW) | 6 | 4.76 | 6.76 | 4.10 | 5.83 | system |
-| LP THD, 200 mV at 500 kHz (%) | 1 | 0.41 | 0.76 | 0.54 | 0.10 | thd, extracted core |
+| seg, code chosen (codes from the nearer end) | at least 10 | 1, 35 (35) | 1, 116 (11) | 1, 32 (32) | 0, 45 (45) | system |
+| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 2.62 (missed) | 1.21 (missed) | 0.32 | 1.65 (missed) | system |
+| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.5 | -27.5 | -27.8 | -27.2 | system, extracted core |
+| power (mW) | 6 at tt | 4.70 | 6.69 | 4.05 | 5.65 | system |
+| LP THD, 200 mV at 500 kHz (%) | 1 | 0.41 | 0.76 | 0.54 | 0.12 | thd, extracted core |
 | input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 117.3 | | | | noise, extracted core |
-| least ground-buffer phase margin (deg) | 45 | 49.7 | 51.9 | 50.0 | 49.1 | stability, extracted core |
-| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 89.9 | -230.8 (missed) | 28.9 | 96.4 | system, schematic core |
-| replica output resistance (Mohm) | 12 | 3816 | 946 | 3606 | 2380 | system |
-| core q at a fixed bias | 0.636 to 0.778 | 0.697 | | | | core, extracted leaf |
+| least ground-buffer phase margin (deg) | 45 | 49.8 | 51.9 | 50.0 | 49.1 | stability, extracted core |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 89.9 | -25.2 (missed, ccr xal3) | 28.9 | 93.3 | system, schematic core |
+| replica output resistance (Mohm) | 12 | 4491 | 1124 | 4105 | 2617 | system |
+| core q at a fixed bias | 0.636 to 0.778 | 0.697 | 0.674 | 0.685 | 0.711 | core, extracted leaf |
 | cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 2.4 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 was not made on this circuit outside CI. The runs at the crossings of the ranges are in doc/crossings.rst.
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 6.5 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 was not made on this circuit outside CI. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
 
 
 ## Blocks
