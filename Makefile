@@ -48,8 +48,12 @@ LVS_DIR = build/layout/lvs
 
 .PHONY: layout layout-lvs layout-test layout-plot
 
+# the kit's PCell library writes a preprocessed module under a fixed name in the temporary directory and
+# deletes it after loading, so two klayout runs at once (a fault and its clean run) race on it; each run
+# gets a directory of its own
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/biquad_core.py -rd cells=$(CELLS)
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_TECH) TMPDIR=$$tmp klayout -zz -r layout/biquad_core.py -rd cells=$(CELLS); \
+		status=$$?; rm -rf $$tmp; exit $$status
 
 # the kit's KLayout deck on the CDL form stands in for the isolboxes, which signoff's LVS refuses
 layout-lvs: layout
