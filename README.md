@@ -38,7 +38,7 @@ Each figure below comes from `signoff sim signoff/ganta.toml BENCH --corner CORN
 | core q at a fixed bias | 0.636 to 0.778 | 0.697 | 0.674 | 0.685 | 0.711 | core, extracted leaf |
 | cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 6.5 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 was not made on this circuit outside CI. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 6.5 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt, from the clean-clone CI run of commit dc68b42 (signoff run signoff/ganta.toml), gave a mean of 4.79 MHz with sigma 3.5 %, lowest 4.454 MHz, four samples below 4.70 MHz and one at seg 0, code 107 (missed, R25). That CI run took 26 min 35 s for signoff/ganta.toml and 1 min 32 s for signoff/ganta_core.toml, with 158.9 bench minutes in all. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
 
 
 ## Blocks
