@@ -44,9 +44,7 @@ def deck(name, body, core):
     log = env["dir"] / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=env["dir"])
-    found = bench.ERROR.findall(log.read_text())
-    if done.returncode != 0 or found:
-        raise bench.BenchError(f"ngspice failed in {path} (exit {done.returncode}); see {log}")
+    bench.check_log(log.read_text(), done.returncode, path, log)
 
 
 def circuit(seg):
