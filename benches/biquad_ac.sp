@@ -5,6 +5,7 @@ biquad at the bias that calibration sets: f0, q, stopband, response error, power
 .include cells/cc3.sp
 .include cells/gbuf.sp
 .include cells/biquad_core.sp
+.include layout/biquad_core_wells.sp
 .include cells/biquad.sp
 
 * supplies; each bias stands in for one bias_dac output

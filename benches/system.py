@@ -32,8 +32,10 @@ def headroom(seg, code):
 
     margins, overdrive = {}, {}
     for label, vin in (("mid", 0.0), ("high", SWING), ("low", -SWING)):
-        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone=f"dc {vin}")
-        body += ".control\nop\n"
+        # the peaks are reached from VCM in four DC steps, each starting from the last solution; a direct
+        # operating point at VCM + 0.2 V failed gmin and source stepping in two of 16 mismatch samples
+        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone="dc 0")
+        body += ".control\n" + ("op\n" if vin == 0 else f"dc vin 0 {vin} {vin / 4}\n")
         for k, (path, model) in enumerate(probes):
             body += f"let m{k} = @n.{path}.n{model}[vsat]\necho \"margin{k} = $&m{k}\"\n"
         for k, (path, model) in enumerate(inputs):

@@ -4,10 +4,10 @@ xcore Y X ib seg d2 d4 nb vbp vbn VDDA VSS cc_core       $ two-slice input, as c
 xpg gb ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to the ground buffer, as cc2
 
 * mirror inputs, the flipped voltage followers of cc2
-xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=7.7u l=0.8u ng=4 $ as cc2, one finger a quarter
+xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=23.1u l=2.4u ng=12 $ cc2's w/l and overdrive, three times as long: copy matching goes as 1/l
 xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
 xp2s gp2 nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
-xn4d d4 gn4 VSS VSS sg13_hv_nmos w=6u l=1u ng=4 $ as cc2, one finger a quarter
+xn4d d4 gn4 VSS VSS sg13_hv_nmos w=18u l=3u ng=12 $ cc2's w/l and overdrive, three times as long, as xp2d
 xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
 xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
 
@@ -22,9 +22,9 @@ xwnx X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b
 * no at d4). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
 * the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
 * at a vds of only 0.11 V.
-xop po gp2 VDDA VDDA sg13_hv_pmos w=1.925u l=0.8u ng=1   $ one finger of xp2d, a quarter
+xop po gp2 VDDA VDDA sg13_hv_pmos w=5.775u l=2.4u ng=3   $ three fingers of xp2d, a quarter
 xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
-xon no gn4 VSS VSS sg13_hv_nmos w=1.5u l=1u ng=1         $ one finger of xn4d, a quarter
+xon no gn4 VSS VSS sg13_hv_nmos w=4.5u l=3u ng=3         $ three fingers of xn4d, a quarter
 xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
 
 * amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
@@ -36,7 +36,10 @@ xal1 ap ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xal2 ay ap VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1         $ mirror load
 xag gp ay VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1          $ gain stage, twice xal1 for no systematic offset
 xal3 gp vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1          $ load of the gain stage, copy of the vbn diode
-xcp gp ay cap_cmim w=10u l=10u                           $ 0.15 pf miller capacitor of the regulation loop
+xcp gpz ay cap_cmim w=10u l=10u                          $ 0.15 pf miller capacitor of the regulation loop
+xrz gp gpz VSS rppd w=0.5u l=60u                         $ nulling resistor, about 30 kohm: without it the miller cap's right-half-plane
+*                                                          zero left -53 deg of margin and the loop rang at 50 mhz, so the copy's current
+*                                                          swung 6 to 14 uA in every cycle; 55 to 74 deg at the four corners with it
 
 * amplifier of the nmos cascode, pmos pair, inputs near VSS
 * xn4d runs saturated, so no needs no vds copy under its loads; the pair's offset moves its current little

@@ -62,7 +62,8 @@ xswrn S enab X VSS sg13_hv_nmos w=1u l=0.5u             $ S to x while ph_en is 
 xswrp S ena X VDDA sg13_hv_pmos w=1u l=0.5u             $ S to x while ph_en is low
 
 * capacitors, cmim against x so substrate noise stays off S
-xcsw top X cap_cmim w=68.6u l=68.6u                      $ 7.07 pf; with about 25 ff of switch junctions on top, the 7.10 pf that rx = R_sc/4 needs for n1 = c1 + 394 ff and n2 = c2 + 411 ff (core bench, extracted, tt, seg 1, before the mirror finger change; 418 and 433 ff since, for 7.12 pf)
+xcsw top X cap_cmim w=68.82u l=68.82u                    $ 7.115 pf; with about 25 ff of switch junctions on top, the 7.14 pf that
+*                                                          rx = R_sc/4 needs for n1 = c1 + 418 ff and n2 = c2 + 433 ff (core bench, extracted, tt, seg 1)
 xcav S X cap_cmim w=36.5u l=36.5u                        $ 2 pf, ripple below 0.2 v in phase 2
 
 * estimated wire loads
