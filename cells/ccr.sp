@@ -64,4 +64,5 @@ cw10 ay VSS 1f
 cw11 at VSS 1f
 cw12 bt VSS 1f
 cw13 bn VSS 1f
+cw14 gpz VSS 1f
 .ends ccr

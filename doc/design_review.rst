@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 and R29 were found later, in the work on the corners. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
+The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 to R31 were found later, in the work on the corners and on mismatch. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R25
      - f0 over mismatch spread twice its budget.
      - high
-     - Mirror areas are not yet resized for the mismatch budget.
+     - A sensitivity run of the replica put 3.56 % of sigma in the replica alone, most of it in its quarter output's single-finger copies; the replica's mirror diodes and copies are now three times longer. The core's mirrors and the input slices are not resized yet (note on f0 over mismatch).
      - f0_mismatch row (pending)
    * - R26
      - A stalled mismatch sample passed its time limit in CI.
@@ -162,3 +162,18 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - medium
      - The benches that run ngspice through benches/ganta_bench.py (system, thd, noise, stability, core) stop when an operating point comes from the transient op; the deck benches run by signoff alone are not covered.
      - tests/test_bench_log.py; each whole-circuit bench in CI
+   * - R30
+     - Found while looking for the spread over mismatch: the replica's PMOS output cascode's regulation loop had -53 degrees of margin and rang at 50 MHz, so the quarter output's current swung between about 5 and 15 uA in every cycle and the calibration settled about 3.5 % high in current.
+     - high
+     - A nulling resistor of about 30 kohm in series with the Miller capacitor; 55 to 74 degrees at the four corners, and a 100 mV step on S settles without ringing (note on the replica's output ringing).
+     - system bench at the four corners (f0, code, replica_rx_ohm); the loop gain was taken in a development deck that was not kept
+   * - R31
+     - Found in the same work: the two-pole fit of LP and BP reads f0 about 9 % below the loop's own natural frequency, because the outputs and the loop lag by about 3 degrees a conveyor at 5 MHz.
+     - high
+     - Not fixed: f0, function and function_tt stay pending with this cause (note on f0 after calibration).
+     - system bench (rows f0, function, function_tt, pending)
+   * - R32
+     - Found in a mismatch run: the headroom deck's operating point at VIN = VCM + 0.2 V came only from the transient op in two of 16 samples, which the benches refuse.
+     - low
+     - The peaks are reached from VCM in four DC steps; on a sample that converged both ways the margins agreed within 0.04 mV.
+     - system bench, row f0_mismatch (its 16 samples)

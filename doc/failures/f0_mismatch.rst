@@ -1,0 +1,45 @@
+f0 over mismatch spread wider than its budget
+=============================================
+
+The architecture's budget for f0 over mismatch at tt is a sigma of 1.5 % (comparator 0.5, replica against the core's
+gm 0.8, the core's mirror gains 0.8, bias copies 0.5, capacitors 0.1). The clean-clone CI run of commit dc68b42 gave a
+sigma of 3.5 % over the 16 samples, lowest 4.454 MHz.
+
+Where the spread comes from
+---------------------------
+
+Two development runs, both at tt:
+
+- The core alone, biased from a probe conveyor (a copy of cc2's input with its ground buffer) that stands in for the
+  replica: the biquad_ac deck with 16 mismatch samples (signoff sim with a development configuration that adds it)
+  gave a sigma of 1.73 % for f0 (4.651 to 4.915 MHz). This holds the core's mirrors, its input slices and the probe.
+- The replica alone: an operating-point deck of the system bench's replica (seg 1, code 36, Vd = 141 mV) with a
+  0 V source in series with each gate, stepped to 1 mV one at a time, gave the change of the quarter output's current
+  for each device. Multiplied by the kit's mismatch of the threshold (7 mV um for the hv NMOS, 4.5 mV um for the hv
+  PMOS, over the square root of the gate area) they give a sigma of 3.56 % for the replica's Rx: xon 1.82 %, xop
+  1.49 %, xn4d 0.92 %, xp2d 0.75 %, each of the four M1 and M2 input devices 1.08 to 1.18 %, the bias copies of
+  cc_core 0.1 to 0.36 %. The quarter output's copies are single fingers of 1.5 and 1.54 um2.
+
+So the replica, which the budget gives 0.8 %, is the largest part, and within it the quarter output's copies.
+
+Attempts
+--------
+
+1. The replica's mirror diodes and its quarter-output copies three times longer at the same W/L (xp2d 23.1/2.4 um
+   with 12 fingers, xop three of them; xn4d 18/3 um with 12 fingers, xon three of them). The current's spread of a
+   copy goes as 1/L at a given current and overdrive, so their share falls threefold; the replica's current at a
+   fixed Vd moved by -0.04 %. The system bench over 16 samples (signoff sim, tt, the tree of commit 189925e with this
+   change alone, not committed on its own) gave a sigma of 2.77 % over 14 samples, mean 4.81 MHz, lowest 4.525 MHz (sample 12). Two samples
+   stopped because the headroom deck's operating point at VIN = VCM + 0.2 V came only from the transient op; the
+   peaks are now reached from VCM in four DC steps, which gave the same margins within 0.04 mV on a sample that
+   converged both ways.
+2. The same with the replica's output no longer ringing (note on the replica's output ringing) and Csw at the balance
+   equation's value, commit 15f2baa: the figures are in signoff/pending, from signoff run of that commit.
+
+The input slices of the replica (4 x about 1.1 %) are cc_core's own devices, which the replica must share with the
+core so that their Rx track; halving their share needs either larger M1 and M2 in every conveyor, which adds
+capacitance on n1 and n2 and moves the translinear gate node's pole, or a replica of two cc_core cells in parallel on
+twice the DAC current with a one-eighth output. Neither is built yet.
+
+While f0 itself sits below 4.85 MHz at tt (note on f0 after calibration), the row's floor of 4.70 MHz is missed by
+the mean as well as by the spread.
