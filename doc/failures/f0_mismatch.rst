@@ -33,8 +33,11 @@ Attempts
    stopped because the headroom deck's operating point at VIN = VCM + 0.2 V came only from the transient op; the
    peaks are now reached from VCM in four DC steps, which gave the same margins within 0.04 mV on a sample that
    converged both ways.
-2. The same with the replica's output no longer ringing (note on the replica's output ringing) and Csw at the balance
-   equation's value, commit 15f2baa: the figures are in signoff/pending, from signoff run of that commit.
+2. The same with the replica's output no longer ringing (note on the replica's output ringing), Csw at the balance
+   equation's value and a wire load on the new node (signoff run signoff/ganta.toml, commit 56bbbec): sigma 3.2 %
+   over all 16 samples, mean 4.67 MHz, lowest 4.408 MHz (sample 12), every sample at seg 1, codes 18 to 41. The
+   nulling resistor added one more device with its own mismatch draws, so each sample after it draws other values
+   than in attempt 1; the two sigmas compare as figures of two sets of 16 (14) samples, not sample by sample.
 
 The input slices of the replica (4 x about 1.1 %) are cc_core's own devices, which the replica must share with the
 core so that their Rx track; halving their share needs either larger M1 and M2 in every conveyor, which adds

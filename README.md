@@ -18,27 +18,27 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/ganta.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the tree of commit 322d8ae, where core_q comes from `signoff sim signoff/ganta_core.toml core`; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 322d8ae. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
+Each figure below comes from `signoff run signoff/ganta.toml` on the tree of commit 56bbbec (its report and each bench's log under build/signoff/ganta), where core_q comes from `signoff run signoff/ganta_core.toml` on the same tree; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 56bbbec. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 4.85 to 5.15 | 4.786 (missed) | 4.870 | 4.797 (missed) | 4.944 | system, extracted core |
-| Q | 0.636 to 0.778 | 0.738 | 0.710 | 0.726 | 0.712 | system, extracted core |
-| response error (%) | 15 | 19.4 (missed) | 15.4 (missed) | 17.4 (missed) | 13.0 | system, extracted core |
-| calibration (cycles) | 64 | 57 | 58 | 58 | 57 | system |
-| seg, code chosen (codes from the nearer end) | at least 10 | 1, 35 (35) | 1, 116 (11) | 1, 32 (32) | 0, 45 (45) | system |
-| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 2.62 (missed) | 1.21 (missed) | 0.32 | 1.65 (missed) | system |
-| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.5 | -27.5 | -27.8 | -27.2 | system, extracted core |
-| power (mW) | 6 at tt | 4.70 | 6.69 | 4.05 | 5.65 | system |
-| LP THD, 200 mV at 500 kHz (%) | 1 | 0.41 | 0.76 | 0.54 | 0.12 | thd, extracted core |
-| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 117.3 | | | | noise, extracted core |
-| least ground-buffer phase margin (deg) | 45 | 49.8 | 51.9 | 50.0 | 49.1 | stability, extracted core |
-| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 89.9 | -25.2 (missed, ccr xal3) | 28.9 | 93.3 | system, schematic core |
-| replica output resistance (Mohm) | 12 | 4491 | 1124 | 4105 | 2617 | system |
+| f0 after calibration (MHz) | 4.85 to 5.15 | 4.675 (missed) | 4.881 | 4.705 (missed) | 4.761 (missed) | system, extracted core |
+| Q | 0.636 to 0.778 | 0.739 | 0.710 | 0.726 | 0.713 | system, extracted core |
+| response error (%) | 15 | 21.2 (missed) | 15.2 (missed) | 18.8 (missed) | 15.8 (missed) | system, extracted core |
+| calibration (cycles) | 64 | 58 | 58 | 58 | 57 | system |
+| seg, code chosen (codes from the nearer end) | at least 10 | 1, 30 (30) | 1, 117 (10) | 1, 28 (28) | 0, 36 (36) | system |
+| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 1.51 (missed) | 1.62 (missed) | 1.94 (missed) | 0.25 | system |
+| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.8 | -27.5 | -28.0 | -27.7 | system, extracted core |
+| power (mW) | 6 at tt | 4.52 | 6.72 | 3.93 | 5.30 | system |
+| LP THD, 200 mV at 500 kHz (%) | 1 | 0.45 | 0.77 | 0.57 | 0.18 | thd, extracted core |
+| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 118.8 | | | | noise, extracted core |
+| least ground-buffer phase margin (deg) | 45 | 50.1 | 51.9 | 50.0 | 49.6 | stability, extracted core |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 83.4 | -32.0 (missed, ccr xal3) | 24.6 | 84.1 | system, schematic core |
+| replica output resistance (Mohm) | 12 | 6433 | 2658 | 6120 | 3365 | system |
 | core q at a fixed bias | 0.636 to 0.778 | 0.697 | 0.674 | 0.685 | 0.711 | core, extracted leaf |
 | cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (273 and 218 mV, schematic core) and the least overdrive of the input pair (23.5 mV at tt, 6.5 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt, from the clean-clone CI run of commit dc68b42 (signoff run signoff/ganta.toml), gave a mean of 4.79 MHz with sigma 3.5 %, lowest 4.454 MHz, four samples below 4.70 MHz and one at seg 0, code 107 (missed, R25). That CI run took 26 min 35 s for signoff/ganta.toml and 1 min 32 s for signoff/ganta_core.toml, with 158.9 bench minutes in all. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (267 and 212 mV, schematic core) and the least overdrive of the input pair (17.8 mV at tt, 2.4 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt in the same signoff run gave a mean of 4.67 MHz with sigma 3.2 %, lowest 4.408 MHz (sample 12), 11 samples below 4.70 MHz, every sample at seg 1 (missed, R25 and R31). That signoff run took 19 min 29 s for signoff/ganta.toml on 8 cores (116 CPU minutes) and 1 min 15 s for signoff/ganta_core.toml; the clean-clone CI run prints its own times. The runs at the crossings of the ranges are recorded in their own document (Documents, below); they were made before the replica's change in commit 15f2baa.
 
 
 ## Blocks
