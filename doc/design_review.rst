@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 to R31 were found later, in the work on the corners and on mismatch. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
+The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 to R33 were found later, in the work on the corners and on mismatch. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - low
      - The peaks are reached from VCM in four DC steps; on a sample that converged both ways the margins agreed within 0.04 mV.
      - system bench, row f0_mismatch (its 16 samples)
+   * - R33
+     - Found in the same work: the comparator is strobed less than 1 ns after the hold edge, while its preamp still lags the ramp of top by about 6 ns, so it trips at a held difference of about +6 mV and the calibration settles about 4 % high in current.
+     - high
+     - Not fixed: a strobe delayed by about 23 ns removed the offset in a fixed-code deck, but the calibration transient then stopped on a timestep at ss_cold and ff_cold as the latch regenerated in a quiet stretch; it was not kept (note on the strobe timing).
+     - system bench (rows f0, f0_mismatch, pending)

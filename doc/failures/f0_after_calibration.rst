@@ -33,7 +33,7 @@ sources (the schematic core), then split the rest:
   At tt in the system bench the fit reads 4.68 MHz where the loop's natural frequency at the calibrated bias,
   scaled from the 12 uA run by the square root of the bias current, is about 5.16 MHz: a bias of about -9 %.
 - The replica still sits low: at the calibrated code its Rx from an operating point is 3377 ohm against
-  R_sc/4 = 3511 ohm. About 1 % of this is the hold-edge residual (1.5 mV); the rest is not explained yet.
+  R_sc/4 = 3511 ohm. About 1 % of this is the hold-edge residual (1.5 mV); most of the rest is the comparator's strobe, which comes before its preamp has settled (note on the strobe timing). Both make f0 read higher, so the core's own shortfall is larger than the figures show.
 
 So the next step is the excess phase of the outputs and of the loop, not Csw or C1 and C2: moving them would hide
 the lag in the fitted f0 instead of removing it. The response error (function, function_tt) comes from the same lag.
