@@ -17,7 +17,7 @@ xwny Y VSS ddnwpsub l=9.26u w=7.14u $ m3a, m3b
 xwpx X VDDA VSS isolbox l=8.76u w=6.9u $ m2a, m2b
 xwnx X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b
 
-* quarter output, one finger of each mirror device
+* quarter output, three of the twelve fingers of each mirror device
 * Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at d2,
 * no at d4). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
 * the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
@@ -27,8 +27,10 @@ xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
 xon no gn4 VSS VSS sg13_hv_nmos w=4.5u l=3u ng=3         $ three fingers of xn4d, a quarter
 xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
 
-* amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, because the
-* copy runs in triode and 1 mV of vds error is 1 % of its current
+* amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, so that the copy's
+* drain follows its diode's. It was sized for a copy in triode, where 1 mV of vds error is 1 % of its current;
+* an operating point at tt, seg 1, code 36 with the single-finger copies showed xop saturated (vds 0.57 V,
+* vdsat 0.41 V), and the current moved 0.018 % for 1 mV at xap1's gate
 xat at vbn VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ tail, copy of the vbn diode
 xap1 ap po at VSS sg13_hv_nmos w=8u l=2u ng=2            $ diode side, large area for offset
 xap2 ay d2 at VSS sg13_hv_nmos w=8u l=2u ng=2           $ output side, matches xap1
