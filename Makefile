@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test check crossings clean
+.PHONY: all rtl test check crossings core-ac clean
 
 # the whole circuit calibrating and filtering at tt
 all: rtl
@@ -33,6 +33,13 @@ build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 		--samples 0 --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# the biquad alone at the bias that a probe conveyor's rx sets, outside CI
+CORNER ?= tt
+SAMPLES ?= 0
+core-ac:
+	signoff sim benches/biquad_ac.toml biquad_ac --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out build/core_ac/$(CORNER)
 
 clean:
 	rm -rf build

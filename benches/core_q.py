@@ -80,11 +80,13 @@ wrdata response.dat i(vmlp) i(vmbp)
 
     # a test current into one node while the other is held through 1 f, so that the loop is open and the
     # operating point unchanged; driving the node itself through 1 f leaves too few digits in its current
-    core = netlist(without_caps=True)
-    for seg in (0, 1):
-        for node, other in (("n1", "n2"), ("n2", "n1")):
-            name = f"{node}_seg{seg}"
-            body = circuit(seg) + f"""
+    cases = [(seg, node, other, True) for seg in (0, 1) for node, other in (("n1", "n2"), ("n2", "n1"))]
+    cases += [(1, node, other, False) for node, other in (("n1", "n2"), ("n2", "n1"))]
+    cores = {True: netlist(without_caps=True), False: netlist()}
+    for seg, node, other, without_caps in cases:
+        core = cores[without_caps]
+        name = f"{node}_seg{seg}" if without_caps else f"{node}_total"
+        body = circuit(seg) + f"""
 rin vcm vin 500 noisy=0
 ip{node} 0 {node} dc 0 ac 1
 vp{other} p{other} 0 dc 0
@@ -94,10 +96,17 @@ ac lin 1 {F_PROBE} {F_PROBE}
 wrdata {name}.dat v({node})
 .endc
 """
-            deck(name, body, core)
-            _, (voltage,) = measure.read_complex(env["dir"] / f"{name}.dat", 1)
-            admittance = 1 / voltage[0]
-            figures[f"c_{name}_ff"] = float(np.imag(admittance) / (2 * np.pi * F_PROBE) * 1e15)
+        deck(name, body, core)
+        _, (voltage,) = measure.read_complex(env["dir"] / f"{name}.dat", 1)
+        admittance = 1 / voltage[0]
+        figures[f"c_{name}_ff"] = float(np.imag(admittance) / (2 * np.pi * F_PROBE) * 1e15)
+
+    # share of n1 and n2 that is not cmim, and the f0 step between the seg settings
+    cmim = {node: figures[f"c_{node}_total_ff"] - figures[f"c_{node}_seg1_ff"] for node in ("n1", "n2")}
+    shares = [np.mean([100 * figures[f"c_{node}_seg{seg}_ff"] / cmim[node] for node in cmim]) for seg in (0, 1)]
+    figures["share_mean_pct"] = float(max(shares))
+    figures["seg_step_pct"] = float(abs(sum(
+        50 * (figures[f"c_{node}_seg1_ff"] - figures[f"c_{node}_seg0_ff"]) / cmim[node] for node in cmim)))
     bench.figures(figures)
 
 

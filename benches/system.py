@@ -32,10 +32,13 @@ def headroom(seg, code):
 
     margins, overdrive = {}, {}
     for label, vin in (("mid", 0.0), ("high", SWING), ("low", -SWING)):
-        # the peaks are reached from VCM in four DC steps, each starting from the last solution; a direct
-        # operating point at VCM + 0.2 V failed gmin and source stepping in two of 16 mismatch samples
-        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone="dc 0")
-        body += ".control\n" + ("op\n" if vin == 0 else f"dc vin 0 {vin} {vin / 4}\n")
+        # The peaks are reached by a slow transient ramp from the operating point at VCM, which then holds
+        # for 3 us. An operating point solved at VCM + 0.2 V failed gmin and source stepping in two of 16
+        # mismatch samples, and so did the first point of a DC sweep from VCM once at ss_hot. Where a sweep
+        # converged, the ramp's margins agreed with it within 0.7 mV and its least margin within 0.03 mV.
+        tone = "dc 0" if vin == 0 else f"dc 0 pwl(0 0 2u {vin} 5u {vin})"
+        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone=tone)
+        body += ".control\n" + ("op\n" if vin == 0 else "tran 20n 5u\n")
         for k, (path, model) in enumerate(probes):
             body += f"let m{k} = @n.{path}.n{model}[vsat]\necho \"margin{k} = $&m{k}\"\n"
         for k, (path, model) in enumerate(inputs):

@@ -38,8 +38,8 @@ xs2n strobe_d strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ starts the latch one g
 * The tail conducts all the time and only the reset switches follow the strobe, because a tail
 * switched with the strobe kicked the held nodes by up to 30 mV through the preamp.
 xqt int_tail VSS VDDA VDDA sg13_hv_pmos w=2u l=2u         $ long, limits the integrating current
-xqip int_p pre_p int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ 1.6 mV sigma, divided by the preamp gain
-xqin int_n pre_n int_tail int_tail sg13_hv_pmos w=8u l=2u ng=2 $ matches xqip
+xqip int_p pre_p int_tail int_tail sg13_hv_pmos w=4u l=1u $ a quarter of the gate load of 8/2 um at its w/l, so the preamp settles in a few ns; 3.2 mv sigma over a gain of 15
+xqin int_n pre_n int_tail int_tail sg13_hv_pmos w=4u l=1u $ matches xqip
 xqrp int_p strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
 xqrn int_n strobe_b VSS VSS sg13_hv_nmos w=1u l=0.5u $ reset only
 

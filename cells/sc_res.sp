@@ -50,8 +50,12 @@ xt1p t2b p2 VDDA VDDA sg13_hv_pmos w=4u l=0.5u           $ phase 2 drive
 xt1n t2b p2 VSS VSS sg13_hv_nmos w=2u l=0.5u             $ phase 2 drive
 xt2p t2 t2b VDDA VDDA sg13_hv_pmos w=4u l=0.5u           $ phase 2 drive
 xt2n t2 t2b VSS VSS sg13_hv_nmos w=2u l=0.5u             $ phase 2 drive
-xstp strobe t2b VDDA VDDA sg13_hv_pmos w=4u l=0.5u       $ strobe driver
-xstn strobe t2b VSS VSS sg13_hv_nmos w=2u l=0.5u         $ strobe driver
+* the strobe follows phase 2 through the non-overlap delay, about 3 ns later, so the preamp has
+* settled on the held values before the latch decides
+xsdp sdb p2d VDDA VDDA sg13_hv_pmos w=1u l=0.5u          $ light load on the non-overlap delay
+xsdn sdb p2d VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ light load on the non-overlap delay
+xstp strobe sdb VDDA VDDA sg13_hv_pmos w=4u l=0.5u       $ strobe driver
+xstn strobe sdb VSS VSS sg13_hv_nmos w=2u l=0.5u         $ strobe driver
 
 * switches, cmos pairs near 1 kohm so csw settles within a few ns
 xsw1n S s1 top VSS sg13_hv_nmos w=6u l=0.5u              $ about 1 kohm with its pmos
@@ -84,5 +88,6 @@ cw14 s1b VSS 4f
 cw15 t2 VSS 4f
 cw16 t2b VSS 4f
 cw17 strobe VSS 10f
+cw19 sdb VSS 2f
 cw18 top VSS 3f
 .ends sc_res
