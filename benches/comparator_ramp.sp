@@ -42,7 +42,7 @@ vinn inn_src 0 {vcmd}
 rinn inn_src inn 28k
 cinn inn 0 22p
 
-xdut inp inn hold strobe out VDDA VDDD 0 comparator
+xdut inp inn hold strobe VDDA out VDDA VDDD 0 comparator
 * estimated input of a 1.2 V standard cell
 cload out 0 5f
 

@@ -1,4 +1,4 @@
-.subckt comparator inp inn hold strobe out VDDA VDDD VSS
+.subckt comparator inp inn hold strobe en out VDDA VDDD VSS
 
 * track and hold
 * Complementary switches of equal width, whose channel charges mostly cancel. They are small because
@@ -54,11 +54,16 @@ xlrn latch_n int_n VDDA VDDA sg13_hv_pmos w=8u l=1u $ matches xlrp
 
 * set-reset latch
 * The buffers keep the set-reset latch off the latch nodes. Loaded directly, the previous
-* decision shifted the next one by about 1 mV.
+* decision shifted the next one by about 1 mV. While en is low, reset is held high, so q is low
+* and the operating point has one solution; set's buffer is the same nand with its input tied high.
 xbpp set latch_p VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ minimum, equal load on both latch nodes
-xbpn set latch_p VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xbpq set VDDA VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ off, matches xbnq
+xbpn set latch_p bpm VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xbpm bpm VDDA VSS VSS sg13_hv_nmos w=1u l=0.5u $ on, matches xbnm
 xbnp reset latch_n VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ minimum
-xbnn reset latch_n VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xbnq reset en VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ holds reset high while en is low
+xbnn reset latch_n bnm VSS sg13_hv_nmos w=1u l=0.5u $ minimum
+xbnm bnm en VSS VSS sg13_hv_nmos w=1u l=0.5u $ nand with en
 xsp1 nor_q_b set VDDA VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
 xsp2 q_b q nor_q_b VDDA sg13_hv_pmos w=2u l=0.5u $ series pair, twice the nmos
 xsn1 q_b set VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum
@@ -93,6 +98,8 @@ cw17 latch_p VSS 3f
 cw18 latch_n VSS 3f
 cw19 set VSS 2f
 cw20 reset VSS 2f
+cw25 bpm VSS 1f
+cw26 bnm VSS 1f
 cw21 nor_q_b VSS 1f
 cw22 nor_q VSS 1f
 cw23 q VSS 3f

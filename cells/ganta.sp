@@ -13,6 +13,6 @@ xccr VCMD xr ibr sega gbr S VDDA VSS ccr
 xgr VCM xr xr gbr VDDA VSS gbuf
 
 * switched-capacitor resistor and comparator
-xsc S xr CLK ph_en hold strobe top VDDA VDDD VSS sc_res
-xcmp top VCMD hold strobe cmp VDDA VDDD VSS comparator
+xsc S xr CLK ph_en hold strobe ena top VDDA VDDD VSS sc_res
+xcmp top VCMD hold strobe ena cmp VDDA VDDD VSS comparator
 .ends ganta

@@ -1,4 +1,4 @@
-.subckt sc_res S X CLK ph_en hold strobe top VDDA VDDD VSS
+.subckt sc_res S X CLK ph_en hold strobe ena top VDDA VDDD VSS
 * csw between S and the replica's own x, cavg between S and x
 * The comparator samples top and not S. While phase 1 lasts, the current into csw drops a few mV
 * across the S switch, and only top carries the charge that phase 2 hands to x.
@@ -50,10 +50,13 @@ xt1p t2b p2 VDDA VDDA sg13_hv_pmos w=4u l=0.5u           $ phase 2 drive
 xt1n t2b p2 VSS VSS sg13_hv_nmos w=2u l=0.5u             $ phase 2 drive
 xt2p t2 t2b VDDA VDDA sg13_hv_pmos w=4u l=0.5u           $ phase 2 drive
 xt2n t2 t2b VSS VSS sg13_hv_nmos w=2u l=0.5u             $ phase 2 drive
-* the strobe follows phase 2 through the non-overlap delay, about 3 ns later, so the preamp has
-* settled on the held values before the latch decides
-xsdp sdb p2d VDDA VDDA sg13_hv_pmos w=1u l=0.5u          $ light load on the non-overlap delay
-xsdn sdb p2d VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ light load on the non-overlap delay
+* The strobe follows phase 2 through the non-overlap delay, about 3 ns later, so the preamp has
+* settled on the held values before the latch decides. While ph_en is low the latch rests in reset,
+* and ena holds the comparator's output latch, so the operating point has one solution.
+xsdp1 sdb p2d VDDA VDDA sg13_hv_pmos w=1u l=0.5u         $ nand of the delayed phase 2 and ena, light load on the delay
+xsdp2 sdb ena VDDA VDDA sg13_hv_pmos w=1u l=0.5u         $ nand
+xsdn1 sdb p2d sdm VSS sg13_hv_nmos w=1u l=0.5u           $ nand
+xsdn2 sdm ena VSS VSS sg13_hv_nmos w=1u l=0.5u           $ nand
 xstp strobe sdb VDDA VDDA sg13_hv_pmos w=4u l=0.5u       $ strobe driver
 xstn strobe sdb VSS VSS sg13_hv_nmos w=2u l=0.5u         $ strobe driver
 
@@ -89,5 +92,6 @@ cw15 t2 VSS 4f
 cw16 t2b VSS 4f
 cw17 strobe VSS 10f
 cw19 sdb VSS 2f
+cw20 sdm VSS 1f
 cw18 top VSS 3f
 .ends sc_res

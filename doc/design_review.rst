@@ -125,8 +125,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R20
      - Wells and gates on n1 reached 7 to 9 % of C1 and did not follow the cap_cmim corner.
      - medium
-     - Devices whose sources share a node share one well (on n1, cc1's M2 slices and cc3's M1 slices). The extracted leaf still carries 394 fF on n1 besides C1 (7.1 %), the seg step is 0.21 to 0.26 % of f0.
-     - core bench prints the capacitance on n1 and n2 without C1 and C2 at seg 0 and 1; see signoff/pending
+     - Devices whose sources share a node share one well (on n1, cc1's M2 slices and cc3's M1 slices). The extracted leaf still carries 447 fF on n1 besides C1 at seg 0 (8.0 %) and 420 fF on n2 (3.1 %), a mean share of 5.6 %, and the seg step is 0.21 % of f0 at tt.
+     - core bench, rows core_share and seg_step of ganta_core (pending)
    * - R21
      - The extracted core did not reach the whole-circuit benches.
      - high
@@ -180,5 +180,10 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R33
      - Found in the same work: the comparator is strobed less than 1 ns after the hold edge, while its preamp still lags the ramp of top by about 6 ns, so it trips at a held difference of about +6 mV and the calibration settles about 4 % high in current.
      - high
-     - Not fixed: a strobe delayed by about 23 ns removed the offset in a fixed-code deck, but the calibration transient then stopped on a timestep at ss_cold and ff_cold as the latch regenerated in a quiet stretch; it was not kept (note on the strobe timing).
-     - system bench (rows f0, f0_mismatch, pending)
+     - The latch's input pair at a quarter of its gate load brings the preamp's time constant to a few ns, and the strobe comes from phase 2 after the non-overlap delay, about 3 ns later, so the latch still regenerates next to the phase edges. At tt the replica's Rx now sits 1.5 % below R_sc/4 (3.8 % before), and f0 reads lower at every corner. A strobe delayed by about 23 ns had stalled the calibration transient (note on the strobe timing).
+     - system bench at the four corners (code, replica_rx_ohm, f0); comparator_ramp bench (slope_trip_mv)
+   * - R34
+     - Found with the new strobe: at ss_hot the first point of the headroom deck's DC sweep from VCM failed gmin and source stepping and ngspice's transient op, where an operating point of the same circuit had converged.
+     - low
+     - The headroom decks reach VCM +- 0.2 V by a 2 us transient ramp from the operating point at VCM and read the margins after 3 us more. Where a sweep converged, the margins agreed within 0.7 mV, the least margin within 0.03 mV.
+     - system bench (row headroom) at the four corners and over the 16 mismatch samples
