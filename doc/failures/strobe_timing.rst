@@ -92,4 +92,4 @@ The strobe is now the nand of p2d and ph_en (level shifted, ena), so the latch r
 and ena also holds the set-reset latch's reset input high through a nand, so its output is low. Set's buffer is
 the same nand with its input tied high, which keeps the loads on the two latch nodes equal. Dynamic gmin stepping
 then completes in the decks that had failed (the untrimmed deck of sample 6, the calibration deck at ff_cold).
-While ph_en is high the comparator works as before, and after DONE it draws only its preamp's current.
+While ph_en is high the comparator works as before.
