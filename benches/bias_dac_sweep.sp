@@ -43,13 +43,14 @@ vmr lr ibr 0
 xl1 l1 l1 vload vload sg13_hv_pmos w=4u l=2u
 xl2 l2 l2 vload vload sg13_hv_pmos w=4u l=2u
 xl3 l3 l3 vload vload sg13_hv_pmos w=4u l=2u
-xlr lr lr vload vload sg13_hv_pmos w=4u l=2u
+* ibr carries two units, one a replica cell, so its load and its figures are per cell
+xlr lr lr vload vload sg13_hv_pmos w=8u l=2u ng=2
 
 * estimated pin loads, the conveyors' bias mirror gates and wiring
 cl1 ib1 0 200f
 cl2 ib2 0 200f
 cl3 ib3 0 200f
-clr ibr 0 200f
+clr ibr 0 400f
 csega sega 0 100f
 
 .control
@@ -105,7 +106,7 @@ while seg < 2
     let i1[index] = {$opplot}.vm1#branch
     let i2[index] = {$opplot}.vm2#branch
     let i3[index] = {$opplot}.vm3#branch
-    let ir[index] = {$opplot}.vmr#branch
+    let ir[index] = {$opplot}.vmr#branch/2
     let vsega[index] = {$opplot}.v(sega)
     destroy $opplot
     let code = code + 1

@@ -58,7 +58,7 @@ def headroom(seg, code):
 
 
 def replica_rout(seg, code):
-    """The replica's quarter output at VCMD: its resistance and its current against its Rx."""
+    """The replica's output at VCMD: its resistance, and Rx of one of its two cells from its current."""
     env = bench.corner()
     body = bench.held_bias(env["vdd"], env["vddd"], seg, code) + """
 xccr vcmd xr ibr sega gbr s vdda 0 ccr
@@ -79,6 +79,7 @@ wrdata rout.dat i(vs)
     found = bench.values(bench.run("replica", body))
     iout, vd = bench.need(found, "iout", "vd")
     freq, (current,) = measure.read_complex(env["dir"] / "rout.dat", 1)
+    # the one-eighth output of the two cells carries a quarter of one cell's x current
     return {"rout_mohm": 1 / abs(current[0]) / 1e6, "replica_rx_ohm": vd / (4 * iout)}
 
 

@@ -66,6 +66,8 @@ xo3 c3 nin VSS VSS sg13_hv_nmos w=4u l=8u ng=1            $ same as xnd
 xoc3 ib3 vc c3 VSS sg13_hv_nmos w=16u l=1u ng=4           $ same as xnc
 xo4 c4 nin VSS VSS sg13_hv_nmos w=4u l=8u ng=1            $ same as xnd
 xoc4 ibr vc c4 VSS sg13_hv_nmos w=16u l=1u ng=4           $ same as xnc
+xo5 c5 nin VSS VSS sg13_hv_nmos w=4u l=8u ng=1            $ second replica copy, one a replica cell
+xoc5 ibr vc c5 VSS sg13_hv_nmos w=16u l=1u ng=4           $ same as xnc
 * estimated wire loads
 cw1 sum VSS 10f
 cw2 nin VSS 5f

@@ -1,30 +1,37 @@
 .subckt ccr Y X ib seg gb S VDDA VSS
-* replica of cc2's input stage with one quarter output, -ix/4 into S
+* replica of cc2's input stage, two cells in parallel with one eighth output, -ix/4 of one cell into S
+* The two cells average their input devices' offsets. ib carries two dac units, one into each cell's
+* bias diode, so each cell runs at the core's density and calibration matches rx of one cell to R_sc/4.
 xcore Y X ib seg d2 d4 nb vbp vbn VDDA VSS cc_core       $ two-slice input, as cc2
+xcore2 Y X ib seg d2 d4 nb2 vbp2 vbn2 VDDA VSS cc_core   $ second cell, its own bias diodes on the shared ib
 xpg gb ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit to the ground buffer, as cc2
 
 * mirror inputs, the flipped voltage followers of cc2
-xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=23.1u l=2.4u ng=12 $ cc2's w/l and overdrive, three times as long: copy matching goes as 1/l
-xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=8u l=0.5u $ follower cascode, as cc2
-xp2s gp2 nb VSS VSS sg13_hv_nmos w=10u l=2u ng=2 $ half unit, as cc2
-xn4d d4 gn4 VSS VSS sg13_hv_nmos w=18u l=3u ng=12 $ cc2's w/l and overdrive, three times as long, as xp2d
-xn4k gn4 vbn d4 VSS sg13_hv_nmos w=4u l=0.5u $ follower cascode, as cc2
-xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=40u l=2u ng=2 $ half unit, as cc2
+xp2d d2 gp2 VDDA VDDA sg13_hv_pmos w=46.2u l=2.4u ng=24 $ two cells of cc2's w/l and overdrive, three times as long: copy matching goes as 1/l
+xp2k gp2 vbp d2 VDDA sg13_hv_pmos w=16u l=0.5u ng=2 $ follower cascode, two of cc2's at its density
+xp2s gp2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=4 $ two half units, one a cell
+xn4d d4 gn4 VSS VSS sg13_hv_nmos w=36u l=3u ng=24 $ two cells of cc2's w/l and overdrive, three times as long, as xp2d
+xn4k gn4 vbn d4 VSS sg13_hv_nmos w=8u l=0.5u ng=2 $ follower cascode, two of cc2's at its density
+xn4s gn4 ib VDDA VDDA sg13_hv_pmos w=80u l=2u ng=4 $ two half units, one a cell
 
-* wells of the input slices, drawn as cc2's in the leaf
+* wells of the input slices, drawn as cc2's in the leaf, one set a cell
 xwpy Y VDDA VSS isolbox l=8.76u w=6.9u $ m1a, m1b
 xwny Y VSS ddnwpsub l=9.26u w=7.14u $ m3a, m3b
 xwpx X VDDA VSS isolbox l=8.76u w=6.9u $ m2a, m2b
 xwnx X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b
+xwpy2 Y VDDA VSS isolbox l=8.76u w=6.9u $ m1a, m1b of xcore2
+xwny2 Y VSS ddnwpsub l=9.26u w=7.14u $ m3a, m3b of xcore2
+xwpx2 X VDDA VSS isolbox l=8.76u w=6.9u $ m2a, m2b of xcore2
+xwnx2 X VSS ddnwpsub l=9.26u w=7.14u $ m4a, m4b of xcore2
 
-* quarter output, three of the twelve fingers of each mirror device
+* one eighth output, three of the 24 fingers of each mirror device
 * Each cascode gate is driven by an amplifier that holds the copy's drain at its diode's drain (po at d2,
 * no at d4). The copy then has exactly the vds of its diode whatever S does, and the output resistance is
 * the cascode's times the amplifier's gain. With plain cascodes the copy's drain sat 1 mV off its diode's,
 * at a vds of only 0.11 V.
-xop po gp2 VDDA VDDA sg13_hv_pmos w=5.775u l=2.4u ng=3   $ three fingers of xp2d, a quarter
+xop po gp2 VDDA VDDA sg13_hv_pmos w=5.775u l=2.4u ng=3   $ three fingers of xp2d, an eighth
 xopk S gp po VDDA sg13_hv_pmos w=4u l=0.5u ng=1          $ regulated cascode
-xon no gn4 VSS VSS sg13_hv_nmos w=4.5u l=3u ng=3         $ three fingers of xn4d, a quarter
+xon no gn4 VSS VSS sg13_hv_nmos w=4.5u l=3u ng=3         $ three fingers of xn4d, an eighth
 xonk S gn no VSS sg13_hv_nmos w=1.5u l=0.5u ng=1         $ regulated cascode
 
 * amplifier of the pmos cascode: nmos pair with inputs near VDDA, then a pmos gain stage, so that the copy's
@@ -67,4 +74,10 @@ cw11 at VSS 1f
 cw12 bt VSS 1f
 cw13 bn VSS 1f
 cw14 gpz VSS 1f
+cw15 nb VSS 2f
+cw16 vbp VSS 2f
+cw17 vbn VSS 2f
+cw18 nb2 VSS 2f
+cw19 vbp2 VSS 2f
+cw20 vbn2 VSS 2f
 .ends ccr

@@ -145,7 +145,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R25
      - f0 over mismatch spread twice its budget.
      - high
-     - A sensitivity run of the replica put 3.56 % of sigma in the replica alone, most of it in its quarter output's single-finger copies; the replica's mirror diodes and copies are now three times longer. The core's mirrors and the input slices are not resized yet (note on f0 over mismatch).
+     - A sensitivity run of the replica put 3.56 % of sigma in the replica alone, most of it in its quarter output's single-finger copies; the replica's mirror diodes and copies are now three times longer, and the replica is two cc_core cells in parallel with a one-eighth output, so its input devices' offsets average over two cells (sigma 2.27 % over 15 samples at tt). The core's mirrors and the input slices are not resized yet (note on f0 over mismatch).
      - f0_mismatch row (pending)
    * - R26
      - A stalled mismatch sample passed its time limit in CI.

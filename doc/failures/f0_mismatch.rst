@@ -38,11 +38,33 @@ Attempts
    over all 16 samples, mean 4.67 MHz, lowest 4.408 MHz (sample 12), every sample at seg 1, codes 18 to 41. The
    nulling resistor added one more device with its own mismatch draws, so each sample after it draws other values
    than in attempt 1; the two sigmas compare as figures of two sets of 16 (14) samples, not sample by sample.
+3. The replica as two cc_core cells in parallel (Y, X, d2 and d4 shared), so that the offsets of the input devices
+   average over two cells. ibr carries two DAC units from a fifth copy in bias_dac, one into each cell's bias diode.
+   The mirror diodes xp2d and xn4d have 24 fingers and their half-unit sources are doubled, so every device of a cell
+   runs at the core's density. The output is still three fingers of each diode, now one eighth of the pair's current,
+   which is a quarter of one cell's. S therefore receives the same current at the same Vd, and Rx of one cell is
+   matched to R_sc/4 as before. The system bench over 16 samples (signoff sim, tt, the tree of this change) gave a
+   sigma of 2.27 % over 15 samples, mean 4.671 MHz, lowest 4.503 MHz (sample 5), every sample at seg 1, codes 26 to
+   40, 9 of 15 below 4.70 MHz. Sample 8 stopped because the operating point of the untrimmed response deck came only
+   from the transient op. Its calibration and its response at the calibrated point had run (seg 1, code 31, f0 of
+   4.684 MHz by the same fit), so the 16 samples give a sigma of 2.20 %.
 
-The input slices of the replica (4 x about 1.1 %) are cc_core's own devices, which the replica must share with the
-core so that their Rx track; halving their share needs either larger M1 and M2 in every conveyor, which adds
-capacitance on n1 and n2 and moves the translinear gate node's pole, or a replica of two cc_core cells in parallel on
-twice the DAC current with a one-eighth output. Neither is built yet.
+   Without wire loads on the replica cells' bias nodes (nb, vbp and vbn of each cell), samples 2 and 11 stopped on a
+   timestep too small in the calibration transient, at 4.309 and 5.209 us, about 8 ns after a falling clock edge.
+   The same two decks ran through with the loads, and the other samples gave the same codes and f0 to five digits.
+
+   At the four corners the system bench gave the same seg and code as attempt 2 within one code (tt 1, 31; ss_hot
+   1, 117; ss_cold 1, 29; ff_cold 0, 36) and f0 of 4.698, 4.881, 4.728 and 4.761 MHz. The replica's ground buffer
+   now sinks twice the X current. Its loop has 53 to 72 degrees of margin at the ends of both seg ranges (stability
+   bench), and the least saturation margin moved by less than 2 mV at every corner. The replica's residual fell from
+   1.51, 1.62 and 1.94 mV to 1.18, 1.19 and 1.16 mV at tt, ss_hot and ss_cold. At ff_cold it rose from 0.25 to
+   0.62 mV, above the row's 0.4 mV, because X recovers more slowly from the phase 2 edge. Power at tt rose from
+   4.52 to 4.95 mW, from the second cell's bias and the doubled X current.
+
+The spread is now about 2.2 %, still above the 1.5 % budget. What is left of the replica's share comes from its
+remaining input devices and output copies, and the core alone gave 1.73 % in the development run above. Larger M1 and
+M2 in every conveyor would halve the input slices' share again, but add capacitance on n1 and n2 and move the
+translinear gate node's pole. That is not built yet.
 
 While f0 itself sits below 4.85 MHz at tt (note on f0 after calibration), the row's floor of 4.70 MHz is missed by
 the mean as well as by the spread.

@@ -49,9 +49,9 @@ The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extra
 | cc1, cc2, cc3 | biquad conveyors: cc_core with flipped-follower mirror inputs and cascoded copies |
 | biquad_core | the drawn leaf: cc1 to cc3, C1 (5 units of 1.11 pF) and C2 (12 units), with x2, x3 and the isolation rings (iso) as ports |
 | biquad | biquad_core, two gbuf, and the junctions of the core's source-tied wells at their drawn sizes |
-| ccr | replica of cc2's input stage and mirror inputs, one regulated-cascode quarter output into S, its well junctions |
+| ccr | replica of cc2's input stage and mirror inputs, two cc_core cells in parallel on two DAC units, one regulated-cascode one-eighth output into S, its well junctions |
 | gbuf | ground buffer for X: error amplifier around a class-AB follower, with a sense input |
-| bias_dac | (84 + code + half/2) units of IREF/100, four cascoded copies, level shifters |
+| bias_dac | (84 + code + half/2) units of IREF/100, five cascoded copies (two on ibr, one for each replica cell), level shifters |
 | lshift | 1.2 V to VDDA level shifter |
 | vref | VCM = VDDA/2 and VCMD = VCM + VDDA/22 from one rppd divider, cap_cmim filtered |
 | sc_res | Csw and Cavg, non-overlapping phases, hold and strobe, S tied to X while ph_en is low |
