@@ -368,15 +368,24 @@ def unity_crossings(freq, loop):
             f"loop phase is {phase[0]:.1f} deg at {freq[0]:g} Hz, "
             "expected near 0 deg for negative feedback")
 
+    # The margin comes from the loop's own angle on each side of the crossing and is wrapped into
+    # (-180, 180]. A phase that steps by more than 180 degrees between two points sends np.unwrap the
+    # wrong way, and every margin after it then read 360 degrees high.
     level = np.log(magnitude)
     x = np.log(freq)
+    angle = np.degrees(np.angle(loop))
     crossings = []
     for i in np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0)):
         t = level[i] / (level[i] - level[i + 1])
         f = np.exp(x[i] + t * (x[i + 1] - x[i]))
-        margin = 180 + phase[i] + t * (phase[i + 1] - phase[i])
+        step = _wrap(angle[i + 1] - angle[i])
+        margin = _wrap(180 + angle[i] + t * step)
         crossings.append(Crossing(float(f), float(margin)))
     return crossings
+
+
+def _wrap(degrees):
+    return 180 - (180 - degrees) % 360
 
 
 def phase_margin(freq, loop):

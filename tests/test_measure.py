@@ -370,6 +370,18 @@ def test_two_crossings(first_phase, second_phase):
     assert measure.phase_margin(LOOP_FREQ, loop) == pytest.approx(30, abs=1e-6)
 
 
+def test_phase_step_before_crossing():
+    # a step of -200 degrees between two points, which np.unwrap reads as +160
+    s = 1j * LOOP_FREQ
+    loop = 1000 / ((1 + s / 10e3) * (1 + s / 20e6))
+    loop = loop * np.where(LOOP_FREQ > 1e5, np.exp(-1j * np.radians(200)), 1)
+    a, b, c = 1 / (10e3 * 20e6) ** 2, 1 / 10e3 ** 2 + 1 / 20e6 ** 2, 1 - 1000 ** 2
+    crossing = sqrt((-b + sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - degrees(atan(crossing / 10e3)) - degrees(atan(crossing / 20e6)) - 200
+    [found] = measure.unity_crossings(LOOP_FREQ, loop)
+    assert found.margin == pytest.approx(expected, abs=0.05)
+
+
 def test_inverted_loop():
     s = 1j * LOOP_FREQ
     loop = -1000 / ((1 + s / 10e3) * (1 + s / 20e6))
