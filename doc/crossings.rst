@@ -40,7 +40,7 @@ The specification's section on corners asks for each block's shortest bench to b
 Commands
 --------
 
-The block benches come from ``make -k -j4 crossings``, which runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for lshift, vref, comparator_ramp, bias_dac_sweep, stability and system at each crossing, on the tree of commit f3ec811. The block benches include none of the cells that changed after it, so their figures stand for commit 322d8ae too. The replica's amplifiers changed in 322d8ae (note on the replica's cascode amplifiers), so stability and system were run again on that tree with the same command, one bench at one crossing; the tables give those runs. A row marked "missed" is outside its limit; no bench stopped working at any crossing.
+The lshift and vref figures come from ``make -k -j4 crossings``, which runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for each block bench and the system bench at each crossing, on the tree of commit f3ec811; the level shifter and the reference have not changed since. comparator_ramp, bias_dac_sweep, stability and system were run again with the same command on the tree of commit 8ccf976, one bench at one crossing, four runs at a time, because the comparator, sc_res, the DAC and the replica changed after f3ec811. A row marked "missed" is outside its limit; no bench stopped working at any crossing.
 
 Block benches
 -------------
@@ -53,17 +53,17 @@ Block benches
      - ff_hot_low
      - ss_bcs_hot
      - ff_wcs_cold
-   * - lshift_rise, ns (at most 20)
+   * - lshift_rise, ns (at most 20), commit f3ec811
      - 0.89
      - 0.70
      - 0.99
      - 0.46
-   * - lshift_fall, ns (at most 20)
+   * - lshift_fall, ns (at most 20), commit f3ec811
      - 2.54
      - 3.22
      - 3.88
      - 1.89
-   * - vref_noise, uVrms (at most 20)
+   * - vref_noise, uVrms (at most 20), commit f3ec811
      - 10.3
      - 13.7
      - 13.7
@@ -74,10 +74,10 @@ Block benches
      - 1
      - 1
    * - comparator_delay, ns (at most 15)
-     - 4.25
-     - 6.46
-     - 7.05
-     - 3.82
+     - 4.06
+     - 6.14
+     - 6.74
+     - 3.62
    * - dac_span (at least 2.5)
      - 2.505
      - 2.503
@@ -94,19 +94,19 @@ Block benches
      - 1.006
      - 1.006
    * - dac_settle, ns (at most 200)
-     - 91.9
-     - 116.5
-     - 117.6
-     - 91.2
-   * - stability, least ground-buffer phase margin, deg (at least 45), commit 322d8ae
-     - 48.6
-     - 51.2
-     - 52.0
-     - 49.0
+     - 107.8
+     - 136.9
+     - 137.8
+     - 107.4
+   * - stability, least ground-buffer phase margin, deg (at least 45)
+     - 49.3
+     - 51.3
+     - 52.2
+     - 49.7
 
 The level shifters hold at ss, -40 °C, VDDA 3.6 V and VDDD 1.08 V (R8): 0.89 ns rise and 2.54 ns fall at ss_cold_high.
 
-System bench, commit 322d8ae
+System bench, commit 8ccf976
 ----------------------------
 
 .. list-table::
@@ -118,71 +118,72 @@ System bench, commit 322d8ae
      - ss_bcs_hot
      - ff_wcs_cold
    * - f0, MHz (4.85 to 5.15)
-     - 4.869
-     - 4.722 (missed)
-     - 4.698 (missed)
-     - 5.084
+     - 4.557 (missed)
+     - 4.546 (missed)
+     - 4.582 (missed)
+     - 4.741 (missed)
    * - q (0.636 to 0.778)
-     - 0.731
-     - 0.749
-     - 0.742
-     - 0.695
+     - 0.732
+     - 0.750
+     - 0.743
+     - 0.696
    * - response error, % (at most 15)
-     - 16.6 (missed)
-     - 22.4 (missed)
-     - 22.2 (missed)
-     - 11.2
+     - 21.5 (missed)
+     - 25.3 (missed)
+     - 24.1 (missed)
+     - 13.3
    * - seg, code (code margin at least 10)
-     - 1, 30
-     - 1, 35
-     - 1, 47
-     - 0, 110 (17)
+     - 1, 17
+     - 1, 27
+     - 1, 41
+     - 0, 85 (42)
    * - cal_cycles (at most 64)
      - 57
      - 57
-     - 58
-     - 58
+     - 57
+     - 57
    * - replica residual, mV (at most 0.4)
-     - 0.01
-     - 2.49 (missed)
-     - 3.11 (missed)
-     - 0.58 (missed)
+     - 0.08
+     - 1.79 (missed)
+     - 1.46 (missed)
+     - 0.22
    * - headroom, mV (at least 0), schematic core
-     - 28.3 (cc1 xo2p)
-     - -0.3 (missed, cc1 xp2k)
-     - 82.1 (cc1 xp2k)
-     - 153.6 (cc1 xo2p)
+     - 13.6
+     - 10.2
+     - 90.1
+     - 131.6
    * - replica output resistance, Mohm (at least 12)
-     - 2808
-     - 4331
-     - 3815
-     - 2640
+     - 3440
+     - 6656
+     - 6243
+     - 3980
    * - power, mW (6, bound at tt only)
-     - 4.97
-     - 4.25
-     - 4.57
-     - 8.13
+     - 5.14
+     - 4.44
+     - 4.84
+     - 8.05
    * - least overdrive of cc1's input pair at VIN = VCM +- 0.2 V, mV (no row)
-     - 8.1
-     - 32.6
-     - 56.8
-     - 185.9
+     - -5.8
+     - 22.4
+     - 49.3
+     - 159.7
    * - LP at 30 MHz, dB (ideal -31.1, no row)
-     - -27.6
-     - -27.3
-     - -27.4
-     - -27.4
+     - -28.5
+     - -27.8
+     - -27.7
+     - -28.3
    * - system bench CPU time, s
-     - 306
-     - 261
-     - 252
-     - 307
+     - 404
+     - 396
+     - 360
+     - 421
 
 What the crossings show
 -----------------------
 
-- The calibration works at every crossing: it ends in 57 or 58 cycles, at least 17 codes from the ends of its range, and the replica's output resistance stays above 2.6 Gohm. At ff_wcs_cold it chose seg 0, code 110, the high end of the lower range.
-- f0 misses at the two hot crossings, and the response error at three, for the cause that makes them miss at the locked corners: the core's f0 sits below 1/(2 pi Rx sqrt(C1 C2)) at the replica's Rx (note on f0 after calibration), and the hot crossings add a replica residual of 2.5 to 3.1 mV, about 2 % of Rx (note on the replica's kick). They are listed under crossings in signoff/pending.
-- cc1's xp2k, the cascode of its PMOS mirror input, is 0.3 mV short at ff_hot_low at the negative peak, the same bias-ratio limit as the headroom at the locked corners (note on mirror headroom). It is listed in signoff/pending.
-- Power reaches 8.1 mW at ff_wcs_cold, where the high capacitance and the fast MOS ask for the most bias (seg 0, code 110). The specification bounds power at tt alone (4.70 mW); the figure is recorded here and not listed.
-- The first system runs of ``make -k -j4 crossings`` on f3ec811 chose the same seg and code at ss_cold_high, ff_hot_low and ss_bcs_hot and gave the same f0, q and headroom to four digits; their replica residuals were 1.22, 3.27 and 4.44 mV, since the residual depends on the NMOS cascode amplifier's tail, which changed. Its run at ff_wcs_cold overlapped a change of the replica's cells and is not reported; so are the runs of the first attempt in the note on the replica's cascode amplifiers, which was not kept.
+- The calibration works at every crossing: it ends in 57 cycles, at least 17 codes from the ends of its range, and the replica's output resistance stays above 3.4 Gohm. At ff_wcs_cold it chose seg 0, code 85.
+- f0 misses at every crossing, and the response error at three, for the cause that makes them miss at the locked corners: the outputs and the loop lag by about 3 degrees a conveyor at 5 MHz, and the two-pole fit reads about 9 % below the loop's natural frequency (note on f0 after calibration). With the comparator deciding after its preamp has settled, the calibration no longer adds about 4 % of bias (note on the strobe timing), so every f0 is lower than in the runs of commit 322d8ae (4.869, 4.722, 4.698 and 5.084 MHz).
+- The replica's residual misses at the two hot crossings (1.79 and 1.46 mV), as at the locked hot and typical corners (note on the replica's kick).
+- The saturation margin is met at every crossing, and the least overdrive of cc1's input pair at the peaks is -5.8 mV at ss_cold_high, where one of M2 and M4 leaves strong inversion, as at ss_cold (-2.9 mV). It is listed in signoff/pending.
+- Power reaches 8.05 mW at ff_wcs_cold, where the high capacitance and the fast MOS ask for the most bias. The specification bounds power at tt alone (4.89 mW); the figure is recorded here and not listed.
+- The misses are listed under crossings in signoff/pending.

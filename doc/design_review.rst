@@ -100,8 +100,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R15
      - Noise was 1.5 times its limit, 40 % of it 1/f from short NMOS mirrors.
      - high
-     - Longer and larger mirror devices, C1 and C2 raised to 5 and 12 units of 1.11 pF.
-     - noise row
+     - Longer and larger mirror devices, C1 and C2 raised to 5 and 12 units of 1.11 pF, which gave 118.8 uVrms. With the comparator's offset removed (R33) the calibrated bias is about 4 % lower and the noise 120.6 uVrms (note on the noise).
+     - noise row (pending)
    * - R16, R23
      - CI took three times its aim.
      - high
@@ -187,3 +187,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - low
      - The headroom decks reach VCM +- 0.2 V by a 2 us transient ramp from the operating point at VCM and read the margins after 3 us more. Where a sweep converged, the margins agreed within 0.7 mV, the least margin within 0.03 mV.
      - system bench (row headroom) at the four corners and over the 16 mismatch samples
+   * - R35
+     - Found while the replica's ground buffer was checked: the stability bench read 416.7 degrees of margin for cc2's buffer at seg 1, code 0, where the loop has about 56. Its phase steps by more than 180 degrees between two points near 323 kHz, np.unwrap went the wrong way, and every margin after the step read 360 degrees high, which would hide a real worst case.
+     - medium
+     - The margin comes from the loop's own angle on both sides of each crossing, wrapped into (-180, 180].
+     - tests/test_measure.py (a step of -200 degrees before the crossing); stability bench at the four corners

@@ -35,5 +35,10 @@ sources (the schematic core), then split the rest:
 - The replica still sits low: at the calibrated code its Rx from an operating point is 3377 ohm against
   R_sc/4 = 3511 ohm. About 1 % of this is the hold-edge residual (1.5 mV); most of the rest is the comparator's strobe, which comes before its preamp has settled (note on the strobe timing). Both make f0 read higher, so the core's own shortfall is larger than the figures show.
 
+With the comparator deciding after its preamp has settled (note on the strobe timing), the replica's Rx at the
+chosen code is 3457 ohm at tt against 3511, and the signoff run of commit 8ccf976 gave 4.561 MHz at tt, 4.743 at
+ss_hot, 4.589 at ss_cold and 4.635 at ff_cold. These figures carry the core's own shortfall, less the 1.5 % that
+the replica still sits low.
+
 So the next step is the excess phase of the outputs and of the loop, not Csw or C1 and C2: moving them would hide
 the lag in the fitted f0 instead of removing it. The response error (function, function_tt) comes from the same lag.

@@ -11,8 +11,8 @@ Where the spread comes from
 Two development runs, both at tt:
 
 - The core alone, biased from a probe conveyor (a copy of cc2's input with its ground buffer) that stands in for the
-  replica: the biquad_ac deck with 16 mismatch samples (signoff sim with a development configuration that adds it)
-  gave a sigma of 1.73 % for f0 (4.651 to 4.915 MHz). This holds the core's mirrors, its input slices and the probe.
+  replica: the biquad_ac deck with 16 mismatch samples (signoff sim with a development configuration that added it; the
+  deck now runs with make core-ac) gave a sigma of 1.73 % for f0 (4.651 to 4.915 MHz). This holds the core's mirrors, its input slices and the probe.
 - The replica alone: an operating-point deck of the system bench's replica (seg 1, code 36, Vd = 141 mV) with a
   0 V source in series with each gate, stepped to 1 mV one at a time, gave the change of the quarter output's current
   for each device. Multiplied by the kit's mismatch of the threshold (7 mV um for the hv NMOS, 4.5 mV um for the hv
@@ -60,6 +60,11 @@ Attempts
    1.51, 1.62 and 1.94 mV to 1.18, 1.19 and 1.16 mV at tt, ss_hot and ss_cold. At ff_cold it rose from 0.25 to
    0.62 mV, above the row's 0.4 mV, because X recovers more slowly from the phase 2 edge. Power at tt rose from
    4.52 to 4.95 mW, from the second cell's bias and the doubled X current.
+
+With the comparator strobed after its preamp has settled (note on the strobe timing) and the two-cell replica, the
+signoff run of commit 8ccf976 gave all 16 samples: sigma 2.23 %, mean 4.546 MHz, lowest 4.387 MHz (sample 5),
+highest 4.695 MHz, every sample at seg 1, codes 20 to 32. The mean fell with f0 at tt (4.561 MHz), because the
+calibration no longer chooses a bias about 4 % high, and every sample stays below the row's floor of 4.70 MHz.
 
 The spread is now about 2.2 %, still above the 1.5 % budget. What is left of the replica's share comes from its
 remaining input devices and output copies, and the core alone gave 1.73 % in the development run above. Larger M1 and

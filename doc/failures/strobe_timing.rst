@@ -41,8 +41,8 @@ Attempts
    brings the preamp's time constant to a few ns, and the strobe taken from phase 2 after the non-overlap delay
    (p2d), about 3 ns later than before, so that the latch still regenerates next to the phase edges while the steps
    are short (see operating points below). The input pair's offset, 3.2 mV of sigma, is divided by the preamp's gain of 15. The comparator
-   bench's slope segment now reads 1.12 mV (2.4 before), its trip point -0.006 mV. The system bench (signoff sim,
-   the tree of the commit of this note) gave:
+   bench's slope segment now reads 1.12 mV (2.4 before), its trip point -0.006 mV. The system bench (signoff sim on
+   the tree of commit 1f177cc) gave:
 
    .. list-table::
       :header-rows: 1
@@ -74,6 +74,8 @@ Attempts
         - 36, 4.761
 
    At tt the replica's Rx now sits 1.5 % below R_sc/4, of which the hold-edge residual (1.15 mV) is about 0.8 %.
+   The signoff run of commit 8ccf976, with the comparator at rest while ph_en is low (below) and the two-cell
+   replica (note on f0 over mismatch), chose the same codes within one and gave f0 within 0.012 MHz.
    f0 reads lower at every corner because the calibration no longer hides part of the core's own shortfall (note
    on f0 after calibration).
 

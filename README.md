@@ -18,28 +18,30 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ## Results
 
-Each figure below comes from `signoff run signoff/ganta.toml` on the tree of commit 56bbbec (its report and each bench's log under build/signoff/ganta), where core_q comes from `signoff run signoff/ganta_core.toml` on the same tree; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 56bbbec. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
+Each figure below comes from `signoff run signoff/ganta.toml` on the tree of commit 8ccf976 (its report and each bench's log under build/signoff/ganta), where the core's rows come from `signoff run signoff/ganta_core.toml` on the same tree; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 8ccf976. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 4.85 to 5.15 | 4.675 (missed) | 4.881 | 4.705 (missed) | 4.761 (missed) | system, extracted core |
-| Q | 0.636 to 0.778 | 0.739 | 0.710 | 0.726 | 0.713 | system, extracted core |
-| response error (%) | 15 | 21.2 (missed) | 15.2 (missed) | 18.8 (missed) | 15.8 (missed) | system, extracted core |
-| calibration (cycles) | 64 | 58 | 58 | 58 | 57 | system |
-| seg, code chosen (codes from the nearer end) | at least 10 | 1, 30 (30) | 1, 117 (10) | 1, 28 (28) | 0, 36 (36) | system |
-| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 1.51 (missed) | 1.62 (missed) | 1.94 (missed) | 0.25 | system |
-| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -27.8 | -27.5 | -28.0 | -27.7 | system, extracted core |
-| power (mW) | 6 at tt | 4.52 | 6.72 | 3.93 | 5.30 | system |
-| LP THD, 200 mV at 500 kHz (%) | 1 | 0.45 | 0.77 | 0.57 | 0.18 | thd, extracted core |
-| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 118.8 | | | | noise, extracted core |
-| least ground-buffer phase margin (deg) | 45 | 50.1 | 51.9 | 50.0 | 49.6 | stability, extracted core |
-| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 83.4 | -32.0 (missed, ccr xal3) | 24.6 | 84.1 | system, schematic core |
-| replica output resistance (Mohm) | 12 | 6433 | 2658 | 6120 | 3365 | system |
+| f0 after calibration (MHz) | 4.85 to 5.15 | 4.561 (missed) | 4.743 (missed) | 4.589 (missed) | 4.635 (missed) | system, extracted core |
+| Q | 0.636 to 0.778 | 0.739 | 0.713 | 0.727 | 0.713 | system, extracted core |
+| response error (%) | 15 | 23.0 (missed) | 17.5 (missed) | 20.6 (missed) | 17.7 (missed) | system, extracted core |
+| calibration (cycles) | 64 | 57 | 58 | 57 | 57 | system |
+| seg, code chosen (codes from the nearer end) | at least 10 | 1, 25 (25) | 1, 105 (22) | 1, 23 (23) | 0, 30 (30) | system |
+| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 1.31 (missed) | 1.22 (missed) | 1.14 (missed) | 0.06 | system |
+| replica Rx at the chosen code (ohm) | not bound | 3457 | 3144 | 3133 | 3851 | system |
+| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -28.1 | -27.8 | -28.3 | -28.0 | system, extracted core |
+| power (mW) | 6 at tt | 4.89 | 6.98 | 4.25 | 5.78 | system |
+| LP THD, 200 mV at 500 kHz (%) | 1 | 0.49 | 0.69 | 0.61 | 0.22 | thd, extracted core |
+| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 120.6 (missed) | | | | noise, extracted core |
+| least ground-buffer phase margin (deg) | 45 | 50.2 | 52.2 | 50.1 | 49.7 | stability, extracted core |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 76.8 | 10.7 | 19.2 | 77.9 | system, schematic core |
+| replica output resistance (Mohm) | 12 | 6476 | 3341 | 6163 | 3446 | system |
 | core q at a fixed bias | 0.636 to 0.778 | 0.697 | 0.674 | 0.685 | 0.711 | core, extracted leaf |
+| non-cmim share of n1 and n2, mean, larger seg (%) | 3.5 | 5.58 (missed) | 5.18 (missed) | 5.07 (missed) | 6.07 (missed) | core, extracted leaf |
+| f0 step between seg 0 and seg 1 (%) | 0.2 | 0.209 (missed) | 0.198 | 0.186 | 0.233 (missed) | core, extracted leaf |
 | cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (267 and 212 mV, schematic core) and the least overdrive of the input pair (17.8 mV at tt, 2.4 mV at ss_cold). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt in the same signoff run gave a mean of 4.67 MHz with sigma 3.2 %, lowest 4.408 MHz (sample 12), 11 samples below 4.70 MHz, every sample at seg 1 (missed, R25 and R31). That signoff run took 19 min 29 s for signoff/ganta.toml on 8 cores (116 CPU minutes) and 1 min 15 s for signoff/ganta_core.toml; the clean-clone CI run prints its own times. The runs at the crossings of the ranges are recorded in their own document (Documents, below); they were made before the replica's change in commit 15f2baa.
-
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (261 and 207 mV, schematic core) and the least overdrive of the input pair at the peaks (11.9 mV at tt, -2.9 mV at ss_cold, listed in signoff/pending). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt in the same signoff run gave a mean of 4.546 MHz with sigma 2.23 %, lowest 4.387 MHz (sample 5), all 16 samples below 4.70 MHz, every sample at seg 1 (missed, R25 and R31). That signoff run took 24 min 40 s for signoff/ganta.toml on 8 cores while four runs at the crossings shared them, and 1 min 41 s for signoff/ganta_core.toml; the clean-clone CI run prints its own times. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
 
 ## Blocks
 
@@ -54,8 +56,8 @@ The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extra
 | bias_dac | (84 + code + half/2) units of IREF/100, five cascoded copies (two on ibr, one for each replica cell), level shifters |
 | lshift | 1.2 V to VDDA level shifter |
 | vref | VCM = VDDA/2 and VCMD = VCM + VDDA/22 from one rppd divider, cap_cmim filtered |
-| sc_res | Csw and Cavg, non-overlapping phases, hold and strobe, S tied to X while ph_en is low |
-| comparator | complementary track-and-holds on top and VCMD, preamp, strobed latch, output latch on VDDD |
+| sc_res | Csw and Cavg, non-overlapping phases, hold, and the strobe from phase 2 after the non-overlap delay; S tied to X and the comparator at rest while ph_en is low |
+| comparator | complementary track-and-holds on top and VCMD, preamp, strobed latch, output latch on VDDD, held low while en is low |
 | ganta | analog top; sar_cal (rtl/sar_cal.sv) closes the loop from cmp to code, seg, half and ph_en |
 
 Every cell is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. Benches are in benches/. The whole-circuit benches (system, thd, noise) run sar_cal inside the ngspice transient through d_cosim and Icarus, then measure at the seg and code that it chose; stability is an AC run at the ends of both seg ranges. Each of them, and the stability bench, simulates the drawn leaf from its extracted netlist, with the fingers of each device joined into one instance (benches/netlist.py). Figures that probe a device inside the leaf (headroom, overdrive) come from its schematic and say so. The measurement code is benches/measure.py, tested in tests/.
@@ -71,6 +73,7 @@ Two commands do all the set-up, from a clone on a machine with the EDA tools, th
 | `make` | builds sar_cal for d_cosim and runs the whole circuit at tt, calibrating and then filtering; prints f0, Q, seg, code and cal_cycles among its figures |
 | `make check` | runs the tests, draws the core, runs the kit's KLayout LVS on it as the isolbox stand-in, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/gds/biquad_core.gds and writes layout/biquad_core_wells.sp |
+| `make core-ac` | runs the biquad_ac deck, the biquad alone at the bias that a probe conveyor's Rx sets (CORNER=tt, SAMPLES=0 by default), outside CI |
 | `make crossings` | runs the block benches and the system bench once at the crossings of the specification's ranges (benches/crossings.toml) |
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at the four corners (tt, ss_hot, ss_cold, ff_cold) and over a 16-sample mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet is listed, with its reason, in signoff/pending, which CI prints.
