@@ -5,7 +5,7 @@
 
 * bias, half a conveyor unit in
 xnd ibias ibias VSS VSS sg13_hv_nmos w=8u l=2u $ input diode, vgt 0.35 v at the largest bias
-xnt tail ibias VSS VSS sg13_hv_nmos w=32u l=2u ng=4 $ ota tail, one conveyor unit a side
+xnt tail ibias VSS VSS sg13_hv_nmos w=64u l=2u ng=8 $ ota tail, two conveyor units a side: the pair's gm sets the noise at x
 xnp pd ibias VSS VSS sg13_hv_nmos w=8u l=2u $ feeds the pmos diode
 xpd pd pd VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 $ pmos diode
 xps g1 pd VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2 $ top source of m1, 0.5 v left at ss_hot
@@ -14,9 +14,9 @@ xns g3 ibias VSS VSS sg13_hv_nmos w=8u l=2u $ bottom sink of m3
 * error amplifier
 xi1 da in tail tail sg13_hv_nmos w=80u l=1u ng=10 $ weak inversion for gm, its noise reaches the filter input
 xi2 yb fb tail tail sg13_hv_nmos w=80u l=1u ng=10 $ matched to xi1, shares its isolated p-well
-xl1 da da VDDA VDDA sg13_hv_pmos w=28u l=2u ng=4 $ mirror load, vgt below 0.5 v at the largest bias
-xl2 yb da VDDA VDDA sg13_hv_pmos w=28u l=2u ng=4 $ mirror load
-xcc yb VSS cap_cmim w=5u l=5u $ 45 fF, phase margin above 45 deg at code 127 and ff_cold
+xl1 da da VDDA VDDA sg13_hv_pmos w=56u l=2u ng=8 $ mirror load, vgt below 0.5 v at the largest bias
+xl2 yb da VDDA VDDA sg13_hv_pmos w=56u l=2u ng=8 $ mirror load
+xcc yb VSS cap_cmim w=12u l=12u $ larger with the pair's gm doubled; least margin 47.6 deg at tt and ff_cold, 45.2 with a 7.1 um square
 xwi tail VDDA VSS isolbox l=12u w=44u $ estimated well of the pair
 
 * class-ab follower
