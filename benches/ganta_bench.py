@@ -82,10 +82,11 @@ def cells(schematic=False):
     return "\n".join(lines)
 
 
-def harness(vdd, vddd, logic, tone="dc 0 ac 1", phases=0):
+def harness(vdd, vddd, logic, tone="dc 0 ac 1", phases=0, clock=True):
     """The whole circuit with its bench sources and the next stage's loads.
 
-    logic is "cosim" for sar_cal in d_cosim, or (seg, code, half) for a held result.
+    logic is "cosim" for sar_cal in d_cosim, or (seg, code, half) for a held result. Without clock, CLK
+    stays low, for a transient of a held result that needs no clock edges.
     """
     text = f"""
 * dut first, so that a mismatch sample draws the same devices in every deck
@@ -101,7 +102,7 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * clock and reset through 50 ohm, 1 ns edges
-vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+vclk clks 0 {f"pulse(0 {vddd} 50n 1n 1n 49n 100n)" if clock else "dc 0"}
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 {RELEASE * 1e9:.0f}n 0 {RELEASE * 1e9 + 1:.0f}n {vddd})
 rrst rsts rst_n 50

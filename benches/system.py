@@ -36,8 +36,9 @@ def headroom(seg, code):
         # for 3 us. An operating point solved at VCM + 0.2 V failed gmin and source stepping in two of 16
         # mismatch samples, and so did the first point of a DC sweep from VCM once at ss_hot. Where a sweep
         # converged, the ramp's margins agreed with it within 0.7 mV and its least margin within 0.03 mV.
+        # ph_en is held low, so the ramp runs without clock edges
         tone = "dc 0" if vin == 0 else f"dc 0 pwl(0 0 2u {vin} 5u {vin})"
-        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone=tone)
+        body = bench.harness(env["vdd"], env["vddd"], (seg, code, 0), tone=tone, clock=False)
         body += ".control\n" + ("op\n" if vin == 0 else "tran 20n 5u\n")
         for k, (path, model) in enumerate(probes):
             body += f"let m{k} = @n.{path}.n{model}[vsat]\necho \"margin{k} = $&m{k}\"\n"
