@@ -100,8 +100,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R15
      - Noise was 1.5 times its limit, 40 % of it 1/f from short NMOS mirrors.
      - high
-     - Longer and larger mirror devices, C1 and C2 raised to 5 and 12 units of 1.11 pF, which gave 118.8 uVrms. With the comparator's offset removed (R33) the calibrated bias is about 4 % lower and the noise 120.6 uVrms (note on the noise).
-     - noise row (pending)
+     - Longer and larger mirror devices, C1 and C2 raised to 5 and 12 units of 1.11 pF, which gave 118.8 uVrms. With the comparator's offset removed (R33) the calibrated bias is about 4 % lower and the noise was 120.6 uVrms; the ground buffer's error amplifier at twice its tail current brings it to 118.1 uVrms (note on the noise).
+     - noise row
    * - R16, R23
      - CI took three times its aim.
      - high
@@ -192,3 +192,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - medium
      - The margin comes from the loop's own angle on both sides of each crossing, wrapped into (-180, 180].
      - tests/test_measure.py (a step of -200 degrees before the crossing); stability bench at the four corners
+   * - R36
+     - Found at the crossings after the ground buffer's tail current was doubled for noise (R15): the calibration transient at ff_hot_low stopped on a timestep as the comparator's latch regenerated, and the replica's residual rose to 0.72 mV at ss_cold_high and 0.54 mV at ff_wcs_cold.
+     - medium
+     - Not fixed; recorded in the runs at the crossings and listed in signoff/pending.
+     - system bench at the four crossings, commit ff0f16f (outside CI)

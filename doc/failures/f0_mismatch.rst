@@ -64,7 +64,9 @@ Attempts
 With the comparator strobed after its preamp has settled (note on the strobe timing) and the two-cell replica, the
 signoff run of commit 8ccf976 gave all 16 samples: sigma 2.23 %, mean 4.546 MHz, lowest 4.387 MHz (sample 5),
 highest 4.695 MHz, every sample at seg 1, codes 20 to 32. The mean fell with f0 at tt (4.561 MHz), because the
-calibration no longer chooses a bias about 4 % high, and every sample stays below the row's floor of 4.70 MHz.
+calibration no longer chooses a bias about 4 % high, and every sample stays below the row's floor of 4.70 MHz. The
+signoff run of commit ff0f16f, with the ground buffer's larger tail current (note on the noise), gave sigma 2.23 %,
+mean 4.542 MHz, lowest 4.383 MHz (sample 5) and highest 4.690 MHz, with codes 20 to 32 as before.
 
 The spread is now about 2.2 %, still above the 1.5 % budget. What is left of the replica's share comes from its
 remaining input devices and output copies, and the core alone gave 1.73 % in the development run above. Larger M1 and

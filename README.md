@@ -18,30 +18,30 @@ Rx of the conveyors follows no simple law over the corners, so it is not set by 
 
 ## Results
 
-Each figure below comes from `signoff run signoff/ganta.toml` on the tree of commit 8ccf976 (its report and each bench's log under build/signoff/ganta), where the core's rows come from `signoff run signoff/ganta_core.toml` on the same tree; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of 8ccf976. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
+Each figure below comes from `signoff run signoff/ganta.toml` on the tree of commit ff0f16f (its report and each bench's log under build/signoff/ganta), where the core's rows come from `signoff run signoff/ganta_core.toml` on the same tree; cc1's HD2 and HD3 come from the cc1_thd bench on the tree of commit 1a67876, whose cc1 is that of ff0f16f. The cells are simulated as schematics, with sar_cal acting through d_cosim, except the drawn leaf (cc1 to cc3, C1, C2), which every whole-circuit bench and the stability bench simulate from its extracted netlist. Figures marked "schematic core" probe a device inside the leaf and come from a deck of the system bench that includes the leaf's schematic instead. The CI run of the whole configuration makes the same figures again; signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
-| f0 after calibration (MHz) | 4.85 to 5.15 | 4.561 (missed) | 4.743 (missed) | 4.589 (missed) | 4.635 (missed) | system, extracted core |
-| Q | 0.636 to 0.778 | 0.739 | 0.713 | 0.727 | 0.713 | system, extracted core |
-| response error (%) | 15 | 23.0 (missed) | 17.5 (missed) | 20.6 (missed) | 17.7 (missed) | system, extracted core |
+| f0 after calibration (MHz) | 4.85 to 5.15 | 4.557 (missed) | 4.740 (missed) | 4.582 (missed) | 4.632 (missed) | system, extracted core |
+| Q | 0.636 to 0.778 | 0.741 | 0.715 | 0.729 | 0.714 | system, extracted core |
+| response error (%) | 15 | 23.1 (missed) | 17.6 (missed) | 20.8 (missed) | 17.7 (missed) | system, extracted core |
 | calibration (cycles) | 64 | 57 | 58 | 57 | 57 | system |
 | seg, code chosen (codes from the nearer end) | at least 10 | 1, 25 (25) | 1, 105 (22) | 1, 23 (23) | 0, 30 (30) | system |
-| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 1.31 (missed) | 1.22 (missed) | 1.14 (missed) | 0.06 | system |
-| replica Rx at the chosen code (ohm) | not bound | 3457 | 3144 | 3133 | 3851 | system |
-| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -28.1 | -27.8 | -28.3 | -28.0 | system, extracted core |
-| power (mW) | 6 at tt | 4.89 | 6.98 | 4.25 | 5.78 | system |
+| replica residual, mean(Vd) - Vd(hold) (mV) | 0.4 | 1.34 (missed) | 1.22 (missed) | 1.13 (missed) | 0.08 | system |
+| replica Rx at the chosen code (ohm) | not bound | 3457 | 3143 | 3133 | 3851 | system |
+| LP at 30 MHz (dB), ideal two-pole -31.1 | not bound | -28.1 | -27.8 | -28.3 | -27.9 | system, extracted core |
+| power (mW) | 6 at tt | 5.28 | 7.57 | 4.58 | 6.23 | system |
 | LP THD, 200 mV at 500 kHz (%) | 1 | 0.49 | 0.69 | 0.61 | 0.22 | thd, extracted core |
-| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 120.6 (missed) | | | | noise, extracted core |
-| least ground-buffer phase margin (deg) | 45 | 50.2 | 52.2 | 50.1 | 49.7 | stability, extracted core |
-| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 76.8 | 10.7 | 19.2 | 77.9 | system, schematic core |
-| replica output resistance (Mohm) | 12 | 6476 | 3341 | 6163 | 3446 | system |
-| core q at a fixed bias | 0.636 to 0.778 | 0.697 | 0.674 | 0.685 | 0.711 | core, extracted leaf |
-| non-cmim share of n1 and n2, mean, larger seg (%) | 3.5 | 5.58 (missed) | 5.18 (missed) | 5.07 (missed) | 6.07 (missed) | core, extracted leaf |
-| f0 step between seg 0 and seg 1 (%) | 0.2 | 0.209 (missed) | 0.198 | 0.186 | 0.233 (missed) | core, extracted leaf |
+| input noise, 10 kHz to 5 MHz (uVrms), from .noise | 120 | 118.1 | | | | noise, extracted core |
+| least ground-buffer phase margin (deg) | 45 | 47.6 | 49.0 | 48.3 | 47.6 | stability, extracted core |
+| least saturation margin in cc1, cc2, ccr at VIN = VCM +- 0.2 V (mV) | 0 | 77.0 | 10.9 | 19.5 | 78.1 | system, schematic core |
+| replica output resistance (Mohm) | 12 | 6477 | 3346 | 6166 | 3447 | system |
+| core q at a fixed bias | 0.636 to 0.778 | 0.698 | 0.676 | 0.686 | 0.711 | core, extracted leaf |
+| non-cmim share of n1 and n2, mean, larger seg (%) | 3.5 | 5.58 (missed) | 5.18 (missed) | 5.07 (missed) | 6.06 (missed) | core, extracted leaf |
+| f0 step between seg 0 and seg 1 (%) | 0.2 | 0.210 (missed) | 0.199 | 0.187 | 0.234 (missed) | core, extracted leaf |
 | cc1 X current HD2 / HD3 (%), X held at VCM | 1 | 0.10 / 0.37 | 0.49 / 0.16 | 0.30 / 0.52 | 0.06 / 0.10 | cc1_thd |
 
-The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (261 and 207 mV, schematic core) and the least overdrive of the input pair at the peaks (11.9 mV at tt, -2.9 mV at ss_cold, listed in signoff/pending). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt in the same signoff run gave a mean of 4.546 MHz with sigma 2.23 %, lowest 4.387 MHz (sample 5), all 16 samples below 4.70 MHz, every sample at seg 1 (missed, R25 and R31). That signoff run took 24 min 40 s for signoff/ganta.toml on 8 cores while four runs at the crossings shared them, and 1 min 41 s for signoff/ganta_core.toml; the clean-clone CI run prints its own times. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
+The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extracted), M2's and M4's overdrive at the calibrated point (261 and 206 mV, schematic core) and the least overdrive of the input pair at the peaks (11.7 mV at tt, -3.2 mV at ss_cold, listed in signoff/pending). The block benches (comparator_ramp, bias_dac_sweep, lshift, vref) meet each of their rows at the four corners. The 16-sample mismatch run of f0 at tt in the same signoff run gave a mean of 4.542 MHz with sigma 2.23 %, lowest 4.383 MHz (sample 5), all 16 samples below 4.70 MHz, every sample at seg 1 (missed, R25 and R31). That signoff run took 20 min 46 s for signoff/ganta.toml on 8 cores (118 CPU minutes) and 1 min 21 s for signoff/ganta_core.toml; the clean-clone CI run prints its own times. The runs at the crossings of the ranges are recorded in their own document (Documents, below).
 
 ## Blocks
 
@@ -52,7 +52,7 @@ The system bench at tt also prints the leaf's wiring capacitance (2620 fF, extra
 | biquad_core | the drawn leaf: cc1 to cc3, C1 (5 units of 1.11 pF) and C2 (12 units), with x2, x3 and the isolation rings (iso) as ports |
 | biquad | biquad_core, two gbuf, and the junctions of the core's source-tied wells at their drawn sizes |
 | ccr | replica of cc2's input stage and mirror inputs, two cc_core cells in parallel on two DAC units, one regulated-cascode one-eighth output into S, its well junctions |
-| gbuf | ground buffer for X: error amplifier around a class-AB follower, with a sense input |
+| gbuf | ground buffer for X: error amplifier (two conveyor units a side, for its noise) around a class-AB follower, with a sense input |
 | bias_dac | (84 + code + half/2) units of IREF/100, five cascoded copies (two on ibr, one for each replica cell), level shifters |
 | lshift | 1.2 V to VDDA level shifter |
 | vref | VCM = VDDA/2 and VCMD = VCM + VDDA/22 from one rppd divider, cap_cmim filtered |
