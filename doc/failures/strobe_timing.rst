@@ -40,8 +40,8 @@ Attempts
 2. Kept: the latch's input pair at a quarter of its gate area with the same W/L (4/1 um, one finger), which
    brings the preamp's time constant to a few ns, and the strobe taken from phase 2 after the non-overlap delay
    (p2d), about 3 ns later than before, so that the latch still regenerates next to the phase edges while the steps
-   are short (see operating points below). The input pair's offset, 3.2 mV of sigma, is divided by the preamp's gain of 15. The comparator
-   bench's slope segment now reads 1.12 mV (2.4 before), its trip point -0.006 mV. The system bench (signoff sim on
+   are short (see operating points below). The input pair's offset, 3.2 mV of sigma, is divided by the preamp's
+   gain of 15. The comparator bench's slope segment now reads 1.12 mV (2.4 before), its trip point -0.006 mV. The system bench (signoff sim on
    the tree of commit 1f177cc) gave:
 
    .. list-table::
@@ -83,12 +83,12 @@ Operating points
 ----------------
 
 With the strobe from p2d alone, the headroom deck at ss_hot and the untrimmed deck of mismatch sample 6 at tt found
-no operating point except through ngspice's transient op, which the benches refuse. In every deck of the whole
-circuit, gmin stepping had failed and source stepping had found the solution, before this change as well. The
-cause was the comparator: while ph_en is low, phase 2 and the strobe stay high, and the latch sits with no input,
-so the symmetric solution and the two decided ones meet as gmin is stepped down. Holding the latch in reset while
-ph_en is low left the set-reset latch after it with set and reset both low, still two solutions, and the
-calibration deck's operating point at ff_cold failed as well.
+no operating point except through ngspice's transient op, which the benches refuse. In the logs of the whole
+circuit's decks that were read (headroom, untrimmed and calibration decks), gmin stepping had failed and source
+stepping had found the solution, before this change as well. The comparator is the likely cause: while ph_en is
+low, phase 2 and the strobe stay high, and the latch sits with no input, so it has a symmetric solution besides the
+two decided ones. Holding the latch in reset while ph_en is low left the set-reset latch after it with set and
+reset both low, still two solutions, and the calibration deck's operating point at ff_cold failed as well.
 
 The strobe is now the nand of p2d and ph_en (level shifted, ena), so the latch rests in reset while ph_en is low,
 and ena also holds the set-reset latch's reset input high through a nand, so its output is low. Set's buffer is
