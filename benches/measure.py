@@ -360,20 +360,19 @@ def unity_crossings(freq, loop):
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         raise ValueError("loop gain is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    angle = np.degrees(np.angle(loop))
 
     # refuse a loop that starts near 180 degrees, since its sign is inverted
-    if abs(phase[0]) > 135:
+    if abs(angle[0]) > 135:
         raise ValueError(
-            f"loop phase is {phase[0]:.1f} deg at {freq[0]:g} Hz, "
+            f"loop phase is {angle[0]:.1f} deg at {freq[0]:g} Hz, "
             "expected near 0 deg for negative feedback")
 
     # The margin comes from the loop's own angle on each side of the crossing and is wrapped into
-    # (-180, 180]. A phase that steps by more than 180 degrees between two points sends np.unwrap the
-    # wrong way, and every margin after it then read 360 degrees high.
+    # (-180, 180]. A phase that steps by more than 180 degrees between two points sent np.unwrap the
+    # wrong way, and every margin after it read 360 degrees high.
     level = np.log(magnitude)
     x = np.log(freq)
-    angle = np.degrees(np.angle(loop))
     crossings = []
     for i in np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0)):
         t = level[i] / (level[i] - level[i + 1])

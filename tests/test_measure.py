@@ -338,14 +338,18 @@ def test_noise_band_outside_data(fmin, fmax):
 LOOP_FREQ = np.logspace(0, 10, 2001)
 
 
+def two_pole_crossing(gain, f1, f2):
+    """Where |gain / ((1 + jf/f1)(1 + jf/f2))| = 1, solved as a quadratic in f squared."""
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - gain ** 2
+    return sqrt((-b + sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
 @pytest.mark.parametrize("gain, f1, f2", [(1000, 10e3, 20e6), (1000, 10e3, 5e6), (300, 1e3, 1e6)])
 def test_two_pole_margin(gain, f1, f2):
     s = 1j * LOOP_FREQ
     loop = gain / ((1 + s / f1) * (1 + s / f2))
 
-    # |loop| = 1 solved as a quadratic in f squared
-    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - gain ** 2
-    crossing = sqrt((-b + sqrt(b * b - 4 * a * c)) / (2 * a))
+    crossing = two_pole_crossing(gain, f1, f2)
     expected = 180 - degrees(atan(crossing / f1)) - degrees(atan(crossing / f2))
 
     assert measure.phase_margin(LOOP_FREQ, loop) == pytest.approx(expected, abs=0.05)
@@ -375,8 +379,7 @@ def test_phase_step_before_crossing():
     s = 1j * LOOP_FREQ
     loop = 1000 / ((1 + s / 10e3) * (1 + s / 20e6))
     loop = loop * np.where(LOOP_FREQ > 1e5, np.exp(-1j * np.radians(200)), 1)
-    a, b, c = 1 / (10e3 * 20e6) ** 2, 1 / 10e3 ** 2 + 1 / 20e6 ** 2, 1 - 1000 ** 2
-    crossing = sqrt((-b + sqrt(b * b - 4 * a * c)) / (2 * a))
+    crossing = two_pole_crossing(1000, 10e3, 20e6)
     expected = 180 - degrees(atan(crossing / 10e3)) - degrees(atan(crossing / 20e6)) - 200
     [found] = measure.unity_crossings(LOOP_FREQ, loop)
     assert found.margin == pytest.approx(expected, abs=0.05)
