@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 to R33 were found later, in the work on the corners and on mismatch. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
+The plan was reviewed before design work, and a second reading of the plan raised three more cases. R11 to R27 come from the review of the first cut; R28 to R36 were found later, in the work on the corners and on mismatch; R37 to R46 come from the review of the corners and the drawn core. Each finding is listed with the case that shows it, its severity, the fix that the design carries and the bench or run that covers it. A bench named here runs in CI through ``signoff run signoff/ganta.toml`` at every corner unless a row limits it. Cases C1 to C3 are the second reading's cases 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,53 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - medium
      - Not fixed; recorded in the runs at the crossings and listed in signoff/pending.
      - system bench at the four crossings, commit ff0f16f (outside CI)
+   * - R37
+     - The drawn core at commit 4f898dc: LP's -3 dB point, BP's peak and the notch's null fall at 5.03 MHz at tt, but the outputs lag a two-pole fit of the magnitudes by 11.4 degrees (LP), 5.9 (BP) and 4.3 (HP) at 5 MHz, as if each conveyor's transfer had a pole at 65 to 85 MHz. The complex fit that defines f0 reads 4.56 to 4.74 MHz, and HP's phase at 15 MHz makes most of the response error.
+     - high
+     - Not fixed yet. Each conveyor's transfer must lag at most 1 degree at 5 MHz and 3 degrees at 15 MHz; the mirrors' gate load is the cause.
+     - rows f0, function and function_tt (pending); the conveyor bench, not built yet and listed in signoff/pending
+   * - R38
+     - function_tt, met at the first landing, stood in signoff/pending at 23.1 %, and the comparator fault aimed at it could catch nothing.
+     - high
+     - The swapped-comparator fault is aimed at code_margin, which the circuit meets at every corner and which an inverted search breaks by running to an end of its range. function_tt stays listed until R37's fix meets it again.
+     - faults check of ganta.toml
+   * - R39
+     - ss_hot calibrates about 3.5 % higher than the other corners by the magnitude fit, with the same output lag.
+     - medium
+     - Not located yet: the replica's Rx against cc2's, or the residual.
+     - f0 row at ss_hot (pending); the conveyor bench, not built yet
+   * - R40
+     - n1 carries 447 fF besides C1 (8 % of five units) in the extracted leaf.
+     - medium
+     - Not fixed yet: C2/C1 near 2 with C1 near 5.5 units, and n1's own capacitance cut toward 220 fF.
+     - ganta_core rows core_share and seg_step (pending)
+   * - R41
+     - Outside CI's exact cases the whole circuit's simulation stopped on the isolated wells' p-well to deep n-well junctions (a calibration at 1.81 us, a response deck's operating point, a second calibration after a reset).
+     - medium
+     - Not fixed yet; R36's stop at ff_hot_low is listed with it.
+     - make crossings (system bench at the four crossings); signoff/pending
+   * - R42
+     - A conveyor that lags 1 degree at 5 MHz still moves the complex fit 1.6 % low (4.919 MHz, Q 0.732, with C2/C1 = 2 and Rx exact).
+     - medium
+     - The f0 stack carries the shift as a named correction in Csw's balance equation, allowed only where it varies by less than 0.5 % across the corners.
+     - tests/test_measure.py (node equations with 286 MHz output poles read 4.919 MHz); f0 row
+   * - R43
+     - The ground buffer's inductive output takes 0.9 to 1.0 degree of the lag budget at 5 MHz by itself.
+     - medium
+     - Not fixed yet: the Rx stage gets 0.35 degrees, the buffer below 17 ohm at 5 MHz and 50 ohm at 15 MHz.
+     - stability bench (output impedance not printed yet); the conveyor bench, not built yet
+   * - R44
+     - Six units of C1 would rail the DAC at ss_hot and spend the power margin.
+     - medium
+     - C2/C1 returns to 2 with C1 C2 kept once the loop's lag is gone.
+     - rows code_margin and power; core_share
+   * - R45
+     - The replica row compared a large-signal Rx at Vd with a small-signal one.
+     - medium
+     - Two figures: the replica against cc2 at the same Vd, and cc2's Rx at Vd against its small-signal Rx.
+     - the conveyor bench, not built yet
+   * - R46
+     - Degeneration of gm R = 1 to 2 does not fit the mirrors' headroom.
+     - low
+     - gm R of 0.7 at most within today's headroom.
+     - headroom, f0_mismatch and noise rows, once degenerated cells exist

@@ -175,6 +175,31 @@ def test_fit_needs_signal():
         measure.fit_biquad(FIT_FREQ, zero, zero)
 
 
+def lagging_biquad(freq, pole):
+    """Node equations of the biquad, Rx exact and C2/C1 = 2 for 5 MHz, with every mirror output
+    lagging by one pole; cc1's X current reaches n1 directly."""
+    s = 2j * np.pi * freq
+    c1, c2 = 1.0, 2.0
+    rx = 1 / (2 * np.pi * 5e6 * np.sqrt(c1 * c2))
+    lag = 1 / (1 + s / (2 * np.pi * pole))
+    v1 = (1 / rx) / (c1 * s + 1 / rx + lag ** 2 / (rx ** 2 * c2 * s))
+    v2 = -lag * v1 / (rx * c2 * s)
+    return lag * v2 / rx, lag * v1 / rx
+
+
+def test_fit_reads_output_lag_as_low_f0():
+    # 286 MHz is 1 degree at 5 MHz; the fit reads 1.6 % low and Q high, while the magnitude corner is high
+    lp, bp = lagging_biquad(FIT_FREQ, 286e6)
+    fit = measure.fit_biquad(FIT_FREQ, lp, bp)
+    assert fit.f0 == pytest.approx(4.919e6, abs=2e3)
+    assert fit.q == pytest.approx(0.732, abs=2e-3)
+
+    lp, bp = lagging_biquad(FIT_FREQ, 1e15)
+    fit = measure.fit_biquad(FIT_FREQ, lp, bp)
+    assert fit.f0 == pytest.approx(5e6, rel=1e-4)
+    assert fit.q == pytest.approx(1 / np.sqrt(2), rel=1e-4)
+
+
 # response against the ideal
 
 ERROR_FREQ = 1e5 * np.arange(1, 201)
