@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -41,10 +40,7 @@ def deck(name, body, core):
     text = f"* {name} at {env['name']}\n" + "".join(f'.include "{path}"\n' for path in includes) + body + "\n.end\n"
     path = env["dir"] / f"{name}.sp"
     path.write_text(text)
-    log = env["dir"] / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=env["dir"])
-    bench.check_log(log.read_text(), done.returncode, path, log)
+    bench.ngspice(path, env["dir"] / f"{name}.log", env["dir"])
 
 
 def circuit(seg):

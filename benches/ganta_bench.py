@@ -151,8 +151,15 @@ def run(name, body, where=None, schematic=False):
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
     deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{cells(schematic)}\n{body}\n.end\n")
+    return ngspice(deck, log, where)
+
+
+def ngspice(deck, log, where):
+    """ngspice in batch on one deck; any error is fatal. Its output is line-buffered, because its notes go to
+    stderr unbuffered and split a value that it echoes to a buffered stdout in two."""
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=where)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=where)
     text = log.read_text()
     check_log(text, done.returncode, deck, log)
     return text

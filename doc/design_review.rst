@@ -247,3 +247,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - low
      - gm R of 0.7 at most within today's headroom.
      - headroom, f0_mismatch and noise rows, once degenerated cells exist
+   * - R48
+     - Found by the model bench: ngspice's notes on stderr split a value that a deck echoed to stdout, because the benches wrote both into one log and stdout was buffered.
+     - medium
+     - Every bench runs ngspice with its stdout line-buffered (note on split values).
+     - model bench (its DAC deck echoes 100 values after operating points that print notes)
