@@ -247,6 +247,11 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - low
      - gm R of 0.7 at most within today's headroom.
      - headroom, f0_mismatch and noise rows, once degenerated cells exist
+   * - R47
+     - Found by the logic bench: sar_cal could never end at code 0. When all seven trials are rejected the code stays at 1, where the nearest code is 0 for a balance below code 0.5 (86 of 1218 targets of the sweep).
+     - low
+     - One more trial, of code 0 at 0.5, only when the search would end at code 1 with its last trial rejected; that search ends by cycle 63 and every other one still at 57 (note on code 0).
+     - logic bench (row logic_bench), on the RTL and on the netlist that it synthesises
    * - R48
      - Found by the model bench: ngspice's notes on stderr split a value that a deck echoed to stdout, because the benches wrote both into one log and stdout was buffered.
      - medium

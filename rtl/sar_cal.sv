@@ -16,7 +16,7 @@ module sar_cal (
   localparam int SETTLE_CYCLES = 8;
   localparam int STEP_CYCLES = 6;
 
-  typedef enum logic [1:0] {START, SEG_TRIAL, SEARCH, FINISHED} state_t;
+  typedef enum logic [2:0] {START, SEG_TRIAL, SEARCH, ZERO_TRIAL, FINISHED} state_t;
 
   state_t state;
   logic [3:0] count;
@@ -71,6 +71,10 @@ module sar_cal (
               else
                 code <= code | (trial >> 1);
               bit_index <= bit_index - 1'b1;
+            end else if (cmp && code == 7'd1) begin
+              // every trial was too high, and only a trial of code 0 at 0.5 tells 0 from 1
+              code <= 7'd0;
+              state <= ZERO_TRIAL;
             end else begin
               // trials are judged half a step up, so the nearest code is one above the last kept trial
               if (!cmp && code != 7'd127)
@@ -80,6 +84,19 @@ module sar_cal (
               ph_en <= 1'b0;
               state <= FINISHED;
             end
+          end
+        end
+
+        ZERO_TRIAL: begin
+          if (count != 0) begin
+            count <= count - 1'b1;
+          end else begin
+            if (!cmp)
+              code <= 7'd1;
+            half <= 1'b0;
+            DONE <= 1'b1;
+            ph_en <= 1'b0;
+            state <= FINISHED;
           end
         end
 
