@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test check crossings core-ac clean
+.PHONY: all rtl test check crossings core-ac model-f0 model-thd clean
 
 # the whole circuit calibrating and filtering at tt
 all: rtl
@@ -33,6 +33,20 @@ build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 		--samples 0 --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# the model's records, outside CI: f0 after the model's calibration against temperature and supply, with the
+# transistors at its code (make -j8 model-f0), and LP THD against amplitude and frequency (make model-thd)
+RECORD_CORNERS := $(shell sed -n 's/^name = "\(t[^"]*\)"$$/\1/p' benches/records.toml)
+
+model-f0: $(foreach c,$(RECORD_CORNERS),build/records/$(c).log)
+	python3 benches/model_records.py f0 build/records $(RECORD_CORNERS)
+
+model-thd: build/records/t27_v3p3.log
+	python3 benches/model_records.py thd build/records/t27_v3p3/spec/model/t27_v3p3 build/records/thd
+
+build/records/%.log: layout
+	@mkdir -p build/records
+	signoff sim benches/records.toml model --corner $* --samples 0 --out build/records/$* > $@ 2>&1 || (cat $@; exit 1)
 
 # the biquad alone at the bias that a probe conveyor's rx sets, outside CI
 CORNER ?= tt

@@ -64,3 +64,65 @@ def test_unreadable_line(bad, message):
 def test_unfinished_subcircuit():
     with pytest.raises(ValueError, match="ends inside a subcircuit"):
         netlist.merge_fingers(TWO.replace(".ends pair\n", ""))
+
+
+FLAT = """* flat leaf
+.subckt leaf n1 x2 VSS VDDA
+Cw0 xcc2_gp VSS 2e-15
+Cw1 xcc2_gp xcc2_xcore_g1a 0.5f
+Cw2 xcc2_gp n1 1e-15
+Cw3 x2 VSS 3e-15
+Cw4 n1 VDDA 7e-15
+Cw5 xcc3_gp VSS 4e-15
+.ends leaf
+"""
+
+
+def test_wire_loads_inside_instances():
+    lines = netlist.wire_loads(FLAT, {"xcc2": {"x2": "x2", "n1": "y3"}})
+    assert lines == ["cw0 xcc2.gp 0 2e-15", "cw1 xcc2.gp xcc2.xcore.g1a 5e-16", "cw2 xcc2.gp y3 1e-15"]
+
+
+def test_wire_loads_between_instances():
+    lines = netlist.wire_loads("Cw0 xcc3_gp xcc2_d2 1f\nCw1 n1 xcc3_gp 2f\n", {"xcc2": {}, "xcc3": {"n1": "y3"}})
+    assert lines == ["cw0 xcc3.gp xcc2.d2 1e-15", "cw1 xcc3.gp y3 2e-15"]
+
+
+def test_wire_loads_need_a_capacitor():
+    with pytest.raises(ValueError, match="no capacitor"):
+        netlist.wire_loads(FLAT, {"xcc9": {}})
+
+
+@pytest.mark.parametrize("line", ["Cw0 xcc2_gp VSS", "Cw0 xcc2_gp VSS 2f 3f", "Cw0 xcc2_gp VSS two", "Cw0 xcc2_gp VSS -1f"])
+def test_wire_loads_garbled(line):
+    with pytest.raises(ValueError):
+        netlist.wire_loads(line + "\n", {"xcc2": {}})
+
+
+SCHEMATIC = """.subckt inner a b VSS
+xm a b VSS VSS sg13_hv_nmos w=1u l=1u $ a comment
+.ends inner
+.subckt outer a b VSS
+xi a b VSS inner
+xr a VSS rppd w=1u l=5u
+.ends outer
+"""
+
+
+def test_drawn_devices_and_names():
+    text = netlist.drawn(SCHEMATIC, ["inner", "outer"])
+    assert ".subckt inner_drawn a b VSS" in text
+    assert "xm a b VSS VSS sg13_hv_nmos w=1u l=1u pre_layout=0" in text
+    assert "xi a b VSS inner_drawn" in text
+    assert "xr a VSS rppd w=1u l=5u" in text
+    assert ".ends outer_drawn" in text
+
+
+def test_drawn_needs_every_cell():
+    with pytest.raises(ValueError, match="no subcircuit other"):
+        netlist.drawn(SCHEMATIC, ["inner", "other"])
+
+
+def test_drawn_refuses_a_set_flag():
+    with pytest.raises(ValueError, match="already set"):
+        netlist.drawn(SCHEMATIC.replace("l=1u", "l=1u pre_layout=1"), ["inner"])
