@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl test check crossings core-ac model-f0 model-thd clean
+.PHONY: all rtl flow gates test check crossings core-ac model-f0 model-thd clean
 
 # the whole circuit calibrating and filtering at tt
 all: rtl
@@ -9,6 +9,14 @@ all: rtl
 
 rtl:
 	$(MAKE) -C rtl
+
+# sar_cal through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(MAKE) -C flow
+
+# sar_cal for d_cosim from the flow's routed netlist, and its check against the RTL over random sequences
+gates:
+	$(MAKE) -C flow gates gates-check
 
 test:
 	python3 -m pytest -q tests layout/test_rules.py
