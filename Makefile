@@ -1,10 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl flow gates test check crossings core-ac model-f0 model-thd clean
+.PHONY: all rtl flow gates test check crossings core-ac model-f0 model-thd datasheet-plots clean
 
 # the whole circuit calibrating and filtering at tt
-all: rtl
+all: gates
 	signoff sim signoff/ganta.toml system --corner tt --samples 0
 
 rtl:
@@ -21,7 +21,7 @@ gates:
 test:
 	python3 -m pytest -q tests layout/test_rules.py
 
-check: rtl test layout-lvs
+check: rtl gates test layout-lvs
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
@@ -37,7 +37,7 @@ CROSSING_RUNS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES)
 crossings: $(CROSSING_RUNS)
 	@grep -H -v -E '^(Not a sign-off|real|user|sys)' $(CROSSING_RUNS)
 
-build/crossings/%.log: rtl layout
+build/crossings/%.log: gates layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 		--samples 0 --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
@@ -100,3 +100,7 @@ layout-test:
 
 layout-plot: layout
 	python3 layout/plot.py build/gds/biquad_core.gds biquad_core doc/layout.png
+
+# the datasheet's plots from a whole sign-off run of signoff/ganta.toml and the model's THD record
+datasheet-plots:
+	python3 doc/plots.py build/signoff/ganta build/records/thd/thd.csv

@@ -16,7 +16,8 @@ CELLS = ["lshift", "vref", "bias_dac", "cc_core", "cc1", "cc2", "cc3", "gbuf", "
          "comparator", "ganta"]
 LEAF = "biquad_core"
 WELLS = ROOT / "layout/biquad_core_wells.sp"
-COSIM = ROOT / "build/rtl/sar_cal_cosim.vvp"
+# sar_cal from the flow's routed netlist and the kit's cell models (make gates)
+COSIM = ROOT / "build/rtl/sar_cal_gates_cosim.vvp"
 
 PERIOD = 100e-9
 RELEASE = 305e-9
@@ -119,7 +120,7 @@ vhalf halfref 0 {vdd / 2}
 
     if logic == "cosim":
         if not COSIM.is_file():
-            raise BenchError(f"{COSIM} is missing: run make first")
+            raise BenchError(f"{COSIM} is missing: run make gates first")
         text += f"""
 * sar_cal in icarus; its outputs drive through an estimated 1 kohm cell output
 ain [cmp rst_n clk] [cmp_d rst_d clk_d] to_logic
@@ -244,6 +245,7 @@ meas tran vcm_after find v(vcm) at=t_b
 let vd = v(xdut.vcmd) - v(xdut.xr)
 wrdata {name}_bias.dat {bias}
 wrdata {name}_replica.dat vd v(xdut.hold)
+wrdata {name}_code.dat {probes} v(seg) v(done)
 {extra_control}
 .endc
 """
