@@ -35,8 +35,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R5
      - A 3:1 DAC rails at ss_hot, and a truncating search leaves a whole step of error.
      - medium
-     - The DAC gives (84 + code + half/2) units, and seg halves the current that a given gm needs. The half unit is on during the search, so each trial code k is judged at k + 1/2, and sar_cal adds one to the code when its last trial is kept. The result is the nearest code, and the half unit is off after DONE.
-     - bias_dac_sweep bench (rows dac_span, dac_overlap, dac_step, dac_settle); system bench prints seg and code
+     - The DAC gives (84 + code + half/2) units, and seg halves the current that a given gm needs. The half unit is on during the search, so each trial code k is judged at k + 1/2, and sar_cal adds one to the code when its last trial is kept. When every trial was rejected it tries code 0 at 0.5 as well (R47). The result is the nearest code, and the half unit is off after DONE.
+     - bias_dac_sweep bench (rows dac_span, dac_overlap, dac_step, dac_settle); system bench prints seg and code; logic bench (row logic_bench) checks the nearest code over the whole range
    * - R6
      - f0 graded at the LP -3 dB corner moves one for one with Q.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - Six cycles a decision leave part of the first trial step on S.
      - medium
      - 8 cycles of settling after reset, 6 a decision, the bias settled within 0.2 % when DONE rises.
-     - cal_cycles row (cycles to DONE, or to the bias settling if later)
+     - cal_cycles row (cycles to DONE, or to the bias settling if later); logic bench (row logic_bench) checks the spacing of the decisions and DONE within 64 cycles
    * - R10
      - cc2 carries the whole input across X and Y too.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - Deciding seg at the reset code 64 sends a part that needs 1.81 units to seg 1, where even code 0 acts as 2.00, so f0 ends 5 % high.
      - high
      - sar_cal decides seg at seg 0 with code 106, in the middle of the two ranges' overlap. Code 64 is only the reset value.
-     - system bench at every corner; the logic bench that sweeps the seg boundary is not built yet and is listed in signoff/pending
+     - system bench at every corner; logic bench (row logic_bench), whose targets sweep the seg boundary around the replica's Rx at code 106.5 within 0.5 %
    * - C2
      - The well junctions on n1 and n2 (eight wells on n1, four on n2) are in no netlist, so f0 is low on silicon and calibration cannot see it.
      - high
