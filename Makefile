@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl flow gates test check crossings core-ac model-f0 model-thd datasheet-plots clean
+.PHONY: all rtl flow gates test check crossings core-ac model-f0 model-thd datasheet clean
 
 # the whole circuit calibrating and filtering at tt
 all: gates
@@ -22,6 +22,9 @@ test:
 	python3 -m pytest -q tests layout/test_rules.py
 
 check: rtl gates test layout-lvs
+	@mkdir -p build/signoff
+	@echo "the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" \
+		> build/signoff/ganta.tree
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); \
@@ -101,6 +104,6 @@ layout-test:
 layout-plot: layout
 	python3 layout/plot.py build/gds/biquad_core.gds biquad_core doc/layout.png
 
-# the datasheet's plots from a whole sign-off run of signoff/ganta.toml and the model's THD record
-datasheet-plots:
-	python3 doc/plots.py build/signoff/ganta build/records/thd/thd.csv
+# the datasheet's table and plots from make check's sign-off runs and the model's THD record (make model-thd)
+datasheet: layout-plot
+	python3 doc/datasheet.py build/signoff build/records/thd/thd.csv
