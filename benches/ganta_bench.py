@@ -145,13 +145,23 @@ cdone done 0 5f
     return text
 
 
-def run(name, body, where=None, schematic=False):
+# With sparse 1.3, ngspice's default solver, calibrations stalled at comparator decisions, and operating
+# points of held-code decks failed gmin stepping, source stepping and the transient op (a response deck of
+# the comparator fault at ff_cold; with Newton's direct attempt first instead, a stability deck at ss_hot and
+# two headroom decks). KLU solved every one (note on the operating point of the whole circuit). KLU breaks
+# ngspice's .noise, so the noise deck keeps sparse 1.3.
+KLU = ".options klu\n"
+
+
+def run(name, body, where=None, schematic=False, klu=True):
     """Runs one deck in ngspice and returns its log; any ngspice error is fatal."""
     env = corner()
     where = where or env["dir"]
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
-    deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{cells(schematic)}\n{body}\n.end\n")
+    solver = KLU if klu else ""
+    deck.write_text(f"* {name} at {env['name']}\n.include \"{env['header']}\"\n{solver}{cells(schematic)}\n{body}\n"
+                    ".end\n")
     return ngspice(deck, log, where)
 
 
@@ -218,8 +228,7 @@ end
         run_control = f"tran 1n {tstop} 0 5n\n"
 
     body = harness(env["vdd"], vddd, "cosim", tone) + f"""
-* with sparse 1.3 the calibration stalled at comparator decisions in some corners and samples; klu did not
-.options method=trap klu
+.options method=trap
 .control
 * xspice devices force trtol to 1 unless xtrtol is set; 7, the usual value, runs three times faster
 * and moved the end-of-phase-1 value of S by 0.06 mV in a held-code run

@@ -14,7 +14,7 @@ setplot noise1
 wrdata noise.dat inoise_spectrum
 .endc
 """
-    bench.run("noise", body)
+    bench.run("noise", body, klu=False)  # KLU breaks ngspice's .noise
     freq, (density,) = measure.read_real(env["dir"] / "noise.dat", 1)
     bench.figures({
         "in_uvrms": measure.integrate_noise(freq, density, 10e3, 5e6) * 1e6,

@@ -220,7 +220,7 @@ The plan was reviewed before design work, and a second reading of the plan raise
    * - R41
      - Outside CI's exact cases the whole circuit's simulation stopped on the isolated wells' p-well to deep n-well junctions (a calibration at 1.81 us, a response deck's operating point, a second calibration after a reset).
      - medium
-     - Not fixed yet; R36's stop at ff_hot_low is listed with it. A fourth stop, the held-code operating point of the comparator fault at ff_cold (seg 1, code 127) on the ground buffer's xwi, no longer occurs since Newton's direct attempt comes before gmin stepping (note on the operating point of the whole circuit); the cause at the junctions is not found.
+     - Not fixed yet; R36's stop at ff_hot_low is listed with it. A fourth stop, the held-code operating point of the comparator fault at ff_cold (seg 1, code 127) on the ground buffer's xwi, no longer occurs since every whole-circuit deck but the noise deck uses KLU, as the calibration did (note on the operating point of the whole circuit); the cause at the junctions is not found.
      - make crossings (system bench at the four crossings); the comparator fault's run at ff_cold in signoff run; signoff/pending
    * - R42
      - A conveyor that lags 1 degree at 5 MHz still moves the complex fit 1.6 % low (4.919 MHz, Q 0.732, with C2/C1 = 2 and Rx exact).

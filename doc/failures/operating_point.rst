@@ -5,9 +5,11 @@ Each block found its operating point alone, but the whole circuit did not: Newto
 
 The figures in this note come from development runs of the schematic, made with signoff sim while the block was designed. Their decks were not kept.
 
-Held-code deck at ff_cold, without noopiter
--------------------------------------------
+Held-code decks with sparse 1.3
+-------------------------------
 
-In a whole ``signoff run`` of signoff/ganta.toml on the tree of commit bf35f45, the planted fault that swaps the comparator's inputs was not counted: at ff_cold its search ran to seg 1, code 127 as intended, but the response deck at that held code found no operating point. Dynamic gmin stepping, source stepping and the transient operating point all failed, the last with a time step too small on the p-well to deep n-well diode of the ground buffer's isolated pair (xg2's xwi), and the system bench stopped without figures. The same deck, copied with its header and run alone, failed the same way in 66 s; with the same options but without noopiter, Newton's direct attempt converged in 2 s. gmin=1e-12 or reltol=1e-3 in place of the project's values also converged, and itl1=500, gminsteps=50, srcsteps=50 or rshunt=1e9 with noopiter did not.
+In a whole ``signoff run`` of signoff/ganta.toml on the tree of commit bf35f45, the planted fault that swaps the comparator's inputs was not counted: at ff_cold its search ran to seg 1, code 127 as intended, but the response deck at that held code found no operating point. Dynamic gmin stepping, source stepping and the transient operating point all failed, the last with a time step too small on the p-well to deep n-well diode of the ground buffer's isolated pair (xg2's xwi), and the system bench stopped without figures. The same deck, copied with its header and run alone, failed the same way in 66 s. With noopiter dropped, Newton's direct attempt converged in 2 s; gmin=1e-12 or reltol=1e-3 in place of the project's values also converged, and itl1=500, gminsteps=50, srcsteps=50 or rshunt=1e9 did not.
 
-Without noopiter, ngspice tries Newton directly and falls back to the same dynamic gmin stepping, then source stepping, so no deck loses a method. The operating points of the untrimmed, calibration and response decks of the system bench at the four corners, each run alone with the kit's .spiceinit, all converged both with and without noopiter. noopiter is therefore dropped from the [spice] options; the whole sign-off run after the change (Datasheet, its table) shows whether any deck's figure moved. Why gmin stepping stalls at that junction is not found yet: the review's R41 (the isolated wells' junctions) stays open for the conveyor issue.
+Attempt: noopiter dropped from the [spice] options (commit c3e04b8). In the whole ``signoff run`` on that tree, the stability deck at ss_hot and, in the comparator fault's run, the headroom decks at ss_hot and ff_cold failed every method instead, on the same diode. The figures of the rows that ran were unchanged. Reverted.
+
+Cause and fix: these decks ran ngspice's default solver, sparse 1.3, which had already stalled calibration transients at comparator decisions where KLU did not (note "Calibration transient too slow, and stalled at comparator decisions"); the calibration decks use KLU since then, the held-code decks did not. Every whole-circuit deck that the benches write now asks for KLU, except the noise deck, because KLU breaks ngspice's .noise. With the project's options (noopiter kept) and KLU, the operating points of all 57 decks of the two runs above were found by gmin stepping with no failed step: the system bench's decks (untrimmed, calibration, response, replica and the three headroom decks) and the stability deck at the four corners, and the comparator fault's system decks at the four corners, the three that had failed among them. Each was run alone with the kit's .spiceinit, its analysis replaced by an operating point. Why sparse 1.3 fails there is not found; the review's R41 (stops at the isolated wells' junctions) stays open for the conveyor issue.
