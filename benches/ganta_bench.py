@@ -149,7 +149,7 @@ cdone done 0 5f
 # points of held-code decks failed gmin stepping, source stepping and the transient op (a response deck of
 # the comparator fault at ff_cold; with Newton's direct attempt first instead, a stability deck at ss_hot and
 # two headroom decks). KLU solved every one (note on the operating point of the whole circuit). KLU breaks
-# ngspice's .noise, so the noise deck keeps sparse 1.3.
+# ngspice's .noise, so the noise deck keeps sparse 1.3, and so do the model bench's block decks.
 KLU = ".options klu\n"
 
 

@@ -36,8 +36,10 @@ OUTPUTS = {"cc1": {"notch": -1, "hp": 1}, "cc2": {"n1": -1, "lp": -1, "hp": 1}, 
 
 
 def deck(name, body):
-    """A block deck: the corner's header, the drawn leaf and every cell, as the whole-circuit benches have them."""
-    return bench.run(name, body)
+    """A block deck: the corner's header, the drawn leaf and every cell, as the whole-circuit benches have them.
+    It keeps sparse 1.3: with KLU the law deck found no operating point at ss_cold and ff_cold (a singular
+    matrix at a device node of cc2's output copies)."""
+    return bench.run(name, body, klu=False)
 
 
 def load_lines(nodes):

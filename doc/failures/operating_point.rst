@@ -12,4 +12,4 @@ In a whole ``signoff run`` of signoff/ganta.toml on the tree of commit bf35f45, 
 
 Attempt: noopiter dropped from the [spice] options (commit c3e04b8). In the whole ``signoff run`` on that tree, the stability deck at ss_hot and, in the comparator fault's run, the headroom decks at ss_hot and ff_cold failed every method instead, on the same diode. The figures of the rows that ran were unchanged. Reverted.
 
-Cause and fix: these decks ran ngspice's default solver, sparse 1.3, which had already stalled calibration transients at comparator decisions where KLU did not (note "Calibration transient too slow, and stalled at comparator decisions"); the calibration decks use KLU since then, the held-code decks did not. Every whole-circuit deck that the benches write now asks for KLU, except the noise deck, because KLU breaks ngspice's .noise. With the project's options (noopiter kept) and KLU, the operating points of all 57 decks of the two runs above were found by gmin stepping with no failed step: the system bench's decks (untrimmed, calibration, response, replica and the three headroom decks) and the stability deck at the four corners, and the comparator fault's system decks at the four corners, the three that had failed among them. Each was run alone with the kit's .spiceinit, its analysis replaced by an operating point. Why sparse 1.3 fails there is not found; the review's R41 (stops at the isolated wells' junctions) stays open for the conveyor issue.
+Cause and fix: these decks ran ngspice's default solver, sparse 1.3, which had already stalled calibration transients at comparator decisions where KLU did not (note "Calibration transient too slow, and stalled at comparator decisions"); the calibration decks use KLU since then, the held-code decks did not. Every whole-circuit deck that the benches write now asks for KLU, except the noise deck, because KLU breaks ngspice's .noise. The model bench's block decks asked for it too in the whole ``signoff run`` on the tree of commit e542120, and its law deck then found no operating point at ss_cold and ff_cold, with KLU reporting a singular matrix at a device node of cc2's output copies; those decks keep sparse 1.3, with which they found their operating points at every corner in every run so far. With the project's options (noopiter kept) and KLU, the operating points of all 57 decks of the two runs above were found by gmin stepping with no failed step: the system bench's decks (untrimmed, calibration, response, replica and the three headroom decks) and the stability deck at the four corners, and the comparator fault's system decks at the four corners, the three that had failed among them. Each was run alone with the kit's .spiceinit, its analysis replaced by an operating point. Why sparse 1.3 fails there is not found; the review's R41 (stops at the isolated wells' junctions) stays open for the conveyor issue.
