@@ -235,6 +235,11 @@ module sar_cal_tb;
     label = name;
     enter_reset();
     clear_stretch();
+    search(target_ohm);
+  endtask
+
+  // a whole search at target_ohm from reset, counted as a case
+  task automatic search(input real target_ohm);
     target = untied(target_ohm);
     rises = 0;
     cases = cases + 1;
@@ -261,11 +266,7 @@ module sar_cal_tb;
     clear_stretch();
     for (int n = first; n < first + count; n++)
       stretch[n] = factor;
-    target = untied(target_ohm);
-    rises = 0;
-    cases = cases + 1;
-    release_and_run(0);
-    #(PERIOD / 4.0);
+    search(target_ohm);
   endtask
 
   // stimulus
