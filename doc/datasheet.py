@@ -109,7 +109,9 @@ def calibration_record(run, corner="tt"):
     axis.set_xlabel("cycles of CLK after RST_N rises")
     axis.set_ylabel("code")
     axis.set_ylim(-4, 131)
-    axis.set_title(f"calibration at {corner}, DONE at cycle {cycles[-1]}", fontsize=9)
+    (cal_cycles,) = figures(run, "system", corner, "cal_cycles")
+    axis.set_title(f"calibration at {corner}, read at the middle of each cycle; DONE within {cal_cycles:.0f} cycles",
+                   fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "calibration", f"{run}, system bench, calibrate_code.dat at {corner}")
