@@ -179,8 +179,8 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
-def run_values(folder):
-    path = Path(folder) / "spec" / "values.csv"
+def run_values(config_run):
+    path = Path(config_run) / "spec" / "values.csv"
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: the datasheet needs a whole sign-off run")
     found = {}
@@ -231,8 +231,8 @@ def table(run):
         "   * - row",
         "     - limit",
     ] + [f"     - {corner}" for corner in CORNERS] + ["     - source"]
-    for config, folder in (("signoff/ganta.toml", "ganta"), ("signoff/ganta_core.toml", "ganta_core")):
-        found = run_values(Path(run) / folder)
+    for config, config_name in (("signoff/ganta.toml", "ganta"), ("signoff/ganta_core.toml", "ganta_core")):
+        found = run_values(Path(run) / config_name)
         for row in rows_of(config):
             name = row["name"]
             if name not in found:
