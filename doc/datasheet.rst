@@ -1,7 +1,7 @@
 GANTA datasheet
 ===============
 
-GANTA is a self-calibrating transadmittance channel filter on IHP SG13G2. One voltage goes in at a high-impedance input, and low-pass, band-pass, high-pass and notch currents come out at high-impedance outputs, with a pole frequency f0 of 5 MHz and Q of 0.707. The filter is a three-conveyor, two-capacitor universal biquad of multiple-output current-controlled conveyors ("SIMO Transadmittance Mode Active-C Universal Filter", section 2, equations 1 to 3). After reset, a successive-approximation loop sets the conveyors' common bias and the width of their inputs so that a replica conveyor's Rx equals a switched-capacitor resistor clocked at 10 MHz; f0 then follows the clock and a capacitor ratio.
+GANTA is a self-calibrating transadmittance channel filter on IHP SG13G2. One voltage goes in at a high-impedance input, and low-pass, band-pass, high-pass and notch currents come out at high-impedance outputs, with a pole frequency f0 of 5 MHz and Q of 0.707. The filter is a three-conveyor, two-capacitor universal biquad of multiple-output current-controlled conveyors ("SIMO Transadmittance Mode Active-C Universal Filter", section 2, equations 1 to 3). After reset, a successive-approximation loop sets the conveyors' common bias and the width of their inputs so that a replica conveyor's Rx equals a switched-capacitor resistor clocked at 10 MHz; f0 then follows the clock and a capacitor ratio at the temperature of the calibration.
 
 Every figure in this document names the run that made it. The table and the plots below are written by ``make datasheet`` (``doc/datasheet.py``) from the sign-off runs that ``make check`` leaves in build/signoff, and from the model's THD record (``make model-thd``); the table names the commit of the tree that those runs were made on. Rows that are not met are marked in the table and listed in signoff/pending with their reasons.
 
@@ -85,7 +85,7 @@ While RST_N is low, sar_cal holds the untrimmed point (seg 0, code 64, half unit
 #. The seven code bits are then decided from the most significant one down, 6 cycles each. Each trial is judged half a step up (the half unit on), so the search rounds to the nearest code; when every trial is rejected, a trial of code 0 at 0.5 tells code 0 from code 1.
 #. sar_cal sets the result, turns the half unit off, raises DONE and lowers ph_en. The phases and the comparator stop, so the filter runs without clock spurs.
 
-The loop settles where the replica's Rx equals R_sc/4, so f0 = 4 fclk Csw/(2π sqrt(C1 C2)), with Csw from the balance equation and the extracted node capacitance of n1 and n2 beside C1 and C2. DONE rises 57 or 58 cycles after RST_N (row cal_cycles, 64 at most). To recalibrate, pull RST_N low and release it.
+The loop settles where the replica's Rx equals R_sc/4, so f0 = 4 fclk Csw/(2π sqrt(C1 C2)), with Csw from the balance equation and the extracted node capacitance of n1 and n2 beside C1 and C2. DONE rises 57 or 58 cycles after RST_N (row cal_cycles, 64 at most). The code is held after DONE and does not follow temperature: after a calibration at 27 °C, f0 with the code held misses the f0 row's window at -40 °C and at 85 °C, where the row fails, so the part is to be recalibrated after a change of temperature. To recalibrate, pull RST_N low and release it.
 
 Bias
 ~~~~

@@ -257,3 +257,8 @@ The plan was reviewed before design work, and a second reading of the plan raise
      - medium
      - Every bench runs ngspice with its stdout line-buffered (note on split values).
      - model bench (its DAC deck echoes 100 values after operating points that print notes)
+   * - R49
+     - The held code does not follow temperature: calibrated at 27 °C, f0 leaves its window at -40 °C and 85 °C.
+     - medium
+     - Datasheet: recalibrate after a change of temperature.
+     - no bench; each calibrates at its own corner

@@ -2,7 +2,7 @@
 
 GANTA is a self-calibrating transadmittance channel filter for the baseband of a low-IF receiver on IHP SG13G2. One voltage goes in at a high-impedance input, and low-pass, band-pass, high-pass and notch currents come out at high-impedance outputs. The filter is a three-conveyor, two-capacitor universal biquad of multiple-output current-controlled conveyors ("SIMO Transadmittance Mode Active-C Universal Filter", section 2, equations 1 to 3). Its pole frequency f0 is 5 MHz.
 
-Rx of the conveyors follows no simple law over the corners, so it is not set by formula. After reset, a successive-approximation loop sets the conveyors' common bias and the width of their inputs until a replica conveyor's Rx equals a switched-capacitor resistor clocked at 10 MHz. f0 then follows the clock and a capacitor ratio.
+Rx of the conveyors follows no simple law over the corners, so it is not set by formula. After reset, a successive-approximation loop sets the conveyors' common bias and the width of their inputs until a replica conveyor's Rx equals a switched-capacitor resistor clocked at 10 MHz. f0 then follows the clock and a capacitor ratio at the temperature of the calibration.
 
 ```
           VIN ──► ┌────────────────────── biquad ───────────────────────┐ ──► LP  BP  HP  NOTCH
